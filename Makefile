@@ -2,20 +2,33 @@
 
 LEAVES := ft_bias ft_ota ft_comparator ft_bootstrap ft_refswitch ft_caparray ft_phases
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+DRAWN := ft_bootstrap ft_refswitch ft_caparray
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 
-.PHONY: all netlist cosim test conversion signoff plots schematics clean
+.PHONY: all netlist layout cosim test conversion signoff plots schematics clean
 
-all: netlist cosim
+all: netlist layout cosim
 
 netlist: $(NETLISTS)
 
-# xschem exits 0 on some failures, so check that the subcircuit was written
+layout: $(LAYOUTS)
+
+# xschem exits 0 on some failures, so check that the subcircuit was written. The runs take
+# turns through a lock, because parallel runs collide on their temporary folder and TCP port.
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p $(dir $@) $(HOME)/.xschem
-	$(XSCHEM) -o $(dir $@) --netlist_filename $(notdir $@) $<
+	flock build/netlist/.lock $(XSCHEM) -o $(dir $@) --netlist_filename $(notdir $@) $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# Magic exits 0 after a failed command, so check that the GDS was written
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(dir $@)
+	@rm -f $@
+	cd $(dir $@) && $(MAGIC) $(CURDIR)/$< </dev/null >$*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "no layout $@"; exit 1; }
 
 cosim: build/cosim/ft_controller
 
