@@ -8,7 +8,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 
-.PHONY: all netlist layout cosim test conversion signoff plots schematics clean
+.PHONY: all netlist layout cosim test conversion signoff plots layout-plots simcost crossings schematics clean
 
 all: netlist layout cosim
 
@@ -24,7 +24,7 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
 # Magic exits 0 after a failed command, so check that the GDS was written
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(dir $@)
 	@rm -f $@
 	cd $(dir $@) && $(MAGIC) $(CURDIR)/$< </dev/null >$*.log 2>&1 || { tail -20 $*.log; exit 1; }
@@ -51,6 +51,30 @@ plots: all
 	signoff sim signoff/fluxtally.toml conversion --corner tt --at vin=0.5 --out build/plots/conversion
 	@mkdir -p doc/plots
 	$(PYTHON) benches/waveforms.py build/plots/conversion/spec/conversion/tt_vin_0.5/conversion.raw --plot doc/plots/conversion_tt.png
+
+# doc/plots/CELL_layout.png: the drawn blocks as built
+layout-plots: $(DRAWN:%=doc/plots/%_layout.png)
+
+doc/plots/%_layout.png: build/layout/%.gds layout/plot.py
+	@mkdir -p $(dir $@)
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=$@
+
+# CPU time of each bench at tt, read from its ngspice log (recorded, not a CI gate)
+SIMCOST_BENCHES := conversion wakeup powerdown sampling transfer stability refswitch
+simcost: all
+	rm -rf build/simcost
+	for bench in $(SIMCOST_BENCHES); do \
+	  signoff sim signoff/fluxtally.toml $$bench --corner tt --samples 0 --out build/simcost/fluxtally.$$bench \
+	    > build/simcost.$$bench.log 2>&1 || { tail -5 build/simcost.$$bench.log; exit 1; }; \
+	done
+	signoff sim signoff/ft_frontend.toml sampling --corner tt --out build/simcost/ft_frontend.sampling \
+	  > build/simcost.ft_frontend.log 2>&1 || { tail -5 build/simcost.ft_frontend.log; exit 1; }
+	$(PYTHON) benches/simcost.py build/simcost
+
+# each block's shortest bench at the crossings of the ranges, run once and recorded in
+# doc/crossings.rst (not a CI gate)
+crossings: all
+	signoff run crossings/crossings.toml -j 8
 
 # regenerate the schematics that are written by a script
 schematics:

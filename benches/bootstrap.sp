@@ -147,5 +147,6 @@ echo "ron_0v0_ohm = $&ron0"
 echo "ron_0v5_ohm = $&ron5"
 echo "ron_1v0_ohm = $&ron10"
 echo "ron_max_ohm = $&ron_max"
+rusage time
 .endc
 .end

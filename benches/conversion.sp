@@ -55,5 +55,6 @@ if t_drdy > 0
 else
   echo "no drdy within the run"
 end
+rusage time
 .endc
 .end

@@ -33,5 +33,6 @@ echo "before_ua = $&before_ua"
 echo "after_ua = $&after_ua"
 echo "running_ua = $&running_ua"
 echo "iavdd_ua = $&iavdd_ua"
+rusage time
 .endc
 .end

@@ -146,5 +146,6 @@ echo "leak_sum_na = $&leak"
 let ioff_vref = i(vpd_ref)
 let ioff_vref_na = abs(ioff_vref[0]) * 1e9
 echo "ioff_vref_pd_na = $&ioff_vref_na"
+rusage time
 .endc
 .end

@@ -45,5 +45,6 @@ end
 echo "error_after_vref_mv = $&error_vref_mv"
 echo "error_after_gnd_mv = $&error_gnd_mv"
 echo "settle_error_mv = $&settle_error_mv"
+rusage time
 .endc
 .end

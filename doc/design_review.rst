@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reading and arithmetic only. Each finding below
 has the failing case, its severity, the fix taken or the reason for none, and the run or test
-that covers it. A later review of the plan added cases R1 to R4. Figures named in the last
-column come from the runs listed in the README. Where a covering run is not built yet, the row
+that covers it. A later review of the plan added cases R1 to R4, a review of the landed first
+cut added V1 to V4, and a review of the layout, model and CI plan added P1 to P5. Figures named
+in the last column come from the runs listed in the README. Where a covering run is not built yet, the row
 says so and the item stands in ``signoff/pending``.
 
 .. list-table::
@@ -72,8 +73,9 @@ says so and the item stands in ``signoff/pending``.
      - With avdd at 1.98 V and dvdd at 1.62 V, a 1.62 V logic high on an avdd gate leaves its
        PMOS partly on in power-down.
      - Every wire into ft_core is at 0 V in power-down (pd_n, first and the gated clock).
-     - Controller test checks the three wires in power-down. The crossings run at avdd 1.98 V
-       and dvdd 1.62 V has not been run yet.
+     - Controller test checks the three wires in power-down. Crossing ff_hot_split of
+       ``make crossings`` runs the power-down bench at avdd 1.98 V and dvdd 1.62 V
+       (``doc/crossings.rst``).
    * - L6
      - low
      - en falling in cycle 0, before the 256th decision is sampled, loads a short code.
@@ -118,9 +120,11 @@ says so and the item stands in ``signoff/pending``.
      - medium
      - The settling row asks for the extracted layout, but the only configuration is of kind
        models, which extracts nothing.
-     - A configuration of kind analog for the drawn front end comes with the layout. Until then
-       the row runs on the schematic and stays pending.
-     - Not built yet.
+     - ft_bootstrap, ft_refswitch and ft_caparray are drawn by Magic scripts in ``layout/``.
+       ``signoff/ft_frontend.toml`` (kind analog) lists the three, and every row of
+       ``signoff/fluxtally.toml`` simulates their extracted netlists.
+     - Row settling in ``signoff/ft_frontend.toml`` at every corner, extracted, with DRC and
+       LVS of the three blocks.
    * - R4
      - medium
      - drdy high when en falls with the clock stopped stays high through sleep and marks the old
@@ -128,3 +132,71 @@ says so and the item stands in ``signoff/pending``.
      - drdy and any pending completion clear asynchronously while en is low, and code is kept.
        Power-down can therefore shorten the drdy pulse.
      - Controller test stops the clock while drdy is high.
+   * - V1
+     - medium
+     - The stability bench loaded the OTA with its own copies of the switches and unit
+       capacitors and a bare NMOS for the comparator, so a resize or the extracted wiring of
+       ft_refswitch, ft_caparray or ft_comparator never reached the phase-margin row.
+     - The bench instantiates ft_caparray, ft_refswitch with its controls tied to the hold,
+       integrate and reset states, and ft_comparator in each configuration.
+     - Row stability at every corner, with the drawn blocks extracted.
+   * - V2
+     - low
+     - Seven xschem runs under ``make -j8`` failed to create their temporary folder and
+       competed for one TCP port, so a real failure would hide in the noise.
+     - The netlist rule takes its turn through ``flock`` on one lock file.
+     - Build log of ``.ci/run``.
+   * - V3
+     - low
+     - Seven schematic scripts each carried a copy of one writer class, and five wrote
+       irregular cells.
+     - ft_bias, ft_ota, ft_comparator, ft_bootstrap and ft_refswitch are xschem sources with
+       their size comments. Scripts remain for the capacitor array and the phase generator,
+       with the writer in ``xschem/schematic.py``.
+     - ``duplicates`` over the tree.
+   * - V4
+     - high
+     - A whole-circuit conversion cost about 27 CPU minutes and ft_phases held a third of the
+       transistors.
+     - ft_phases with fewer devices, ``xtrtol=7`` against the trtol of 1 that ngspice forces
+       with XSPICE devices (design note "Time steps of the whole-circuit benches"), and
+       wake-up, transfer and sampling benches that start from an awake operating point or stop
+       once their figure is known.
+     - ``make simcost`` and the CI wall and CPU time in the README.
+   * - P1
+     - high
+     - A kind-analog configuration listing the four blocks that stay schematic fails its
+       settling row for good, because a bench using a listed cell without a layout is judged
+       only on the schematic.
+     - ``signoff/ft_frontend.toml`` lists only the three drawn blocks. The sampling deck
+       includes the xschem netlists of ft_bias, ft_ota, ft_comparator and ft_phases as its
+       fixture and keeps settle_error_mv in as_printed.
+     - Row settling in ``signoff/ft_frontend.toml``, extracted, at every corner.
+   * - P2
+     - high
+     - At 10 CPU minutes a conversion and 30 s a transfer sample, CI comes to about 159 CPU
+       minutes, and the locked row order leaves long runs at the tail.
+     - The cost reductions of V4. The configurations and the tests run side by side in
+       ``.ci/run`` once the build is done.
+     - ``make simcost`` and the fresh-clone CI run in the README. The agreement run is not
+       built yet.
+   * - P3
+     - medium
+     - Once a block is drawn, a planted slip in its schematic alone reaches no simulation.
+     - fault ota_zero_lost patches ft_ota, which stays schematic, and fault cs_top_on_sum
+       patches the layout script of ft_caparray.
+     - Both faults in CI. The model-moving fault is not built yet.
+   * - P4
+     - medium
+     - A histogram sine of 128 LSB misses code 255 when offset and gain sit at their limits.
+     - Amplitude of at least 131 LSB with coherent sampling.
+     - Not built yet: the linearity bench comes with the model.
+   * - P5
+     - medium
+     - A crossing that misses a row cannot be kept with ``at`` when it is a resistor and
+       capacitor corner, and a new corner in ``signoff/fluxtally.toml`` would run every row
+       there.
+     - The crossings run in ``crossings/crossings.toml``, a configuration of kind models with
+       its own corners and rows on short benches, outside CI. dvdd follows avdd except in the
+       split-supply case.
+     - ``make crossings``, recorded in ``doc/crossings.rst``.

@@ -1,0 +1,75 @@
+"""CPU time of each bench run, read from the ngspice logs under a signoff output folder."""
+
+import os
+import re
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from measure import MeasureError  # noqa: E402
+
+ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$")
+
+
+def analysis_seconds(text):
+    """Sum of the analysis times that a log reports, one per analysis."""
+    seconds = []
+    for line in text.splitlines():
+        if line.startswith("Total analysis time"):
+            match = ANALYSIS.match(line)
+            if not match:
+                raise MeasureError(f"unreadable time line: {line!r}")
+            try:
+                seconds.append(float(match.group(1)))
+            except ValueError as error:
+                raise MeasureError(f"unreadable time line: {line!r}") from error
+    if not seconds:
+        raise MeasureError("the log reports no analysis time")
+    return sum(seconds)
+
+
+def collect(top):
+    """{(configuration, bench): [(run, seconds), ...]} for every run.log below top/CONFIG/spec."""
+    table = {}
+    for config in sorted(os.listdir(top)):
+        spec = os.path.join(top, config, "spec")
+        if not os.path.isdir(spec):
+            continue
+        for bench in sorted(os.listdir(spec)):
+            for run in sorted(os.listdir(os.path.join(spec, bench))):
+                log = os.path.join(spec, bench, run, "run.log")
+                if not os.path.isfile(log):
+                    raise MeasureError(f"{log} is missing")
+                with open(log, encoding="utf-8", errors="replace") as handle:
+                    try:
+                        seconds = analysis_seconds(handle.read())
+                    except MeasureError as error:
+                        raise MeasureError(f"{log}: {error}") from error
+                table.setdefault((config, bench), []).append((run, seconds))
+    if not table:
+        raise MeasureError(f"no bench runs below {top}")
+    return table
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: simcost.py FOLDER (holds CONFIG/spec/BENCH/RUN/run.log)", file=sys.stderr)
+        return 2
+    try:
+        table = collect(argv[1])
+    except (OSError, MeasureError) as error:
+        print(f"simcost.py: {error}", file=sys.stderr)
+        return 1
+    print(f"{'configuration':14} {'bench':12} {'runs':>4} {'longest run s':>14} {'all runs s':>11}")
+    total = 0.0
+    for (config, bench), runs in sorted(table.items()):
+        longest = max(seconds for _, seconds in runs)
+        summed = sum(seconds for _, seconds in runs)
+        total += summed
+        print(f"{config:14} {bench:12} {len(runs):4d} {longest:14.1f} {summed:11.1f}")
+    print(f"total CPU time of the analyses: {total:.0f} s ({total / 60:.1f} min)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
