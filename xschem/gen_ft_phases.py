@@ -11,7 +11,7 @@ LP = 0.25
 # One delay stage per phase. Its long NMOS sets the gap before the phase rises, and its shorter
 # PMOS the lead of the early phase when the phase falls. A long channel tracks better over the
 # corners than a MIM load, whose cap-high corner coincides with ss_cold.
-DELAY_NMOS_L = 13
+DELAY_NMOS_L = 15
 DELAY_PMOS_L = 1.2
 
 PINS = [

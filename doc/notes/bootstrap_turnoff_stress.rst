@@ -29,3 +29,9 @@ Status
   left is the gate's ringing below avss, which a row set at the supply itself leaves no room
   for; a slower phi1_b edge at the gate driver, or a clamp on the gate, are the next things to
   try.
+
+Extracted layout
+  With ft_bootstrap drawn and extracted, and ft_phases rebuilt with 108 transistors, the
+  ``signoff run signoff/fluxtally.toml`` of the drawn front end gives 2.037 V at ff_hot. The
+  layout adds about 6 fF on the gate and 17 fF on top (``signoff extract``), which also lowers
+  the boost to vin + 0.85 avdd at tt. The row stays pending with this figure.

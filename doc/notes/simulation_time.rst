@@ -17,6 +17,21 @@ Cause
   standard-cell buffers. ``reltol=2e-3`` saved only a quarter of the time and was not kept.
 
 Fix
-  None yet. The budget stays open in ``signoff/pending``. The way forward is a phase
-  generator with fewer devices in its delay chains and a transfer bench that starts with the
-  core awake, so that it needs no 5 us wake-up before its first step.
+  Three changes, each checked at tt against the figures before it:
+
+  - ngspice had lowered trtol to 1 for every run with the controller's bridges in it. The
+    configurations set ``xtrtol=7`` (design note "Time steps of the whole-circuit benches"),
+    which halved the conversion, wake-up and power-down runs.
+  - ft_phases was rebuilt with 108 transistors in place of 224: one long-channel stage a phase
+    sets the gap and the early lead, and only s1e and s2e keep pass-gate matched complements.
+    A conversion at tt with the forced trtol took 1155 s before and 519 s after
+    (``signoff sim signoff/fluxtally.toml conversion --corner tt --at vin=0.5``, schematic),
+    both with code 128.
+  - The wake-up bench takes its final values from a front end that is awake from its
+    operating point and stops at the first conversion, at 8.2 us in place of 71.7 us. The
+    transfer and sampling benches start awake and reset Ci for four cycles instead of waking
+    for twenty. The transfer figures at tt and ff_hot moved by 0.012 LSB at most
+    (offset -0.359 against -0.360 LSB at tt, nominal run, schematic).
+
+  ``make simcost`` prints the CPU time of every bench at tt, and the README quotes it with
+  the CI time.

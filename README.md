@@ -60,37 +60,52 @@ channel by the time drdy rises.
 
 ## Results
 
-Every figure below comes from one run, `signoff run signoff/fluxtally.toml -j 8` at commit
-49a94d1, on the schematics (xschem netlists of the seven leaf cells with their estimated wire
-loads, the kit's sky130_fd_sc_hd cells as transistors, the controller in d_cosim). No layout is
-drawn yet, so nothing here is extracted. "Worst" is the figure nearest its limit over the
-corners and inputs the row names; tt is 1.8 V and 27 C, ss_cold 1.62 V and -40 C, ff_hot
-1.98 V and 125 C.
+Every figure below comes from `signoff run signoff/fluxtally.toml` and
+`signoff run signoff/ft_frontend.toml` at commit f866206. ft_bootstrap, ft_refswitch and
+ft_caparray are drawn in Magic (`layout/`) and simulated from their extracted netlists
+(capacitance only). ft_bias, ft_ota, ft_comparator and ft_phases are the xschem netlists with
+their estimated wire loads, the sky130_fd_sc_hd cells are transistors, and the controller runs
+in d_cosim. The View column says which: "extracted" where every block of the bench is drawn,
+"schematic + drawn" where the drawn blocks are extracted and the others schematic. "Worst" is
+the figure nearest its limit over the corners and inputs the row names; tt is 1.8 V and 27 C,
+ss_cold 1.62 V and -40 C, ff_hot 1.98 V and 125 C.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| conversion_typical: code minus ideal code, first conversion after wake-up | within +/-2 LSB | 0 LSB at 5 mV, 500 mV and 990 mV (codes 1, 128, 253) | tt | met |
-| conversion_corners: the same at 500 mV | within +/-2 LSB | 0 LSB | all three corners | met |
-| supply_current: avdd current over one conversion | at most 150 uA | 47.3 uA | tt, 500 mV | met |
-| wakeup: en to the first conversion that starts with the bias and OTA settled | at most 10 us | 5.40 us | ss_cold | met |
-| powerdown_current: avdd current in power-down, clock running | at most 1 uA | 8.5 nA | ff_hot | met |
-| settling: sampled input error 100 ns into phase 1 | at most 1 mV | 0.043 mV | ff_hot, 0 V | met on the schematic only; the row asks for the extracted layout (pending as drawn_front_end) |
-| offset_error: 30 mismatch samples a corner | within +/-2 LSB | -1.16 LSB | ff_hot, sample 22 | met |
-| gain_error: 30 mismatch samples a corner | within +/-2 LSB | -0.33 LSB | ff_hot, sample 21 | met |
-| stability: OTA phase margin, hold, integrate and reset | at least 60 deg | 77.6 deg (reset) | ff_hot | met |
-| refswitch_on_resistance (own row, design review O1) | at most 100 kOhm | 62.1 kOhm | ss_cold | met |
-| refswitch_leakage (own row, design review L4) | at most 0.4 nA | 0.056 nA | ff_hot | met |
-| bootstrap_stress (own row, design review O2) | at most 1.98 V | 1.986 V | ff_hot, vin = 1.0 V | missed by 6 mV, pending |
-| dnl, missing_codes, inl, inl_stretch, model_agreement | | | | not built yet: the real-number model comes later |
-| logic_bench, logic_reset, flow_routing, flow_setup, flow_hold | | | | not built yet: the controller bench and flow come later |
+| Row | Limit | Worst | Where | View | Status |
+|---|---|---|---|---|---|
+| conversion_typical: code minus ideal code, first conversion after wake-up | within +/-2 LSB | +1 LSB at 5 mV and 990 mV (codes 2 and 254), 0 at 500 mV | tt | schematic + drawn | met |
+| conversion_corners: the same at 500 mV | within +/-2 LSB | 0 LSB | all three corners | schematic + drawn | met |
+| supply_current: avdd current over one conversion | at most 150 uA | 46.4 uA | tt, 500 mV | schematic + drawn | met |
+| wakeup: en to the first conversion that starts with the bias and OTA settled | at most 10 us | 5.40 us | ss_cold | schematic + drawn | met |
+| powerdown_current: avdd current in power-down, clock running | at most 1 uA | 6.2 nA | ff_hot | schematic + drawn | met |
+| settling (ft_frontend): sampled input error 100 ns into phase 1 | at most 1 mV | 0.080 mV | ff_hot, 0 V | extracted, fixture schematic | met |
+| offset_error: 30 mismatch samples a corner | within +/-2 LSB | -1.47 LSB | ff_hot, sample 17 | schematic + drawn | met |
+| gain_error: 30 mismatch samples a corner | within +/-2 LSB | -0.23 LSB | tt, sample 10 | schematic + drawn | met |
+| stability: OTA phase margin, hold, integrate and reset | at least 60 deg | 77.1 deg (reset) | ff_hot | schematic + drawn | met |
+| refswitch_on_resistance (own row, design review O1) | at most 100 kOhm | 60.8 kOhm | ss_cold | extracted | met |
+| refswitch_leakage (own row, design review L4) | at most 0.4 nA | 0.056 nA | ff_hot | extracted | met |
+| phase_gap (own row) | at least 3 ns | 3.80 ns | ff_hot | schematic + drawn loads | met |
+| phase_width (own row) | at least 110 ns | 112.6 ns | ss_cold | schematic + drawn loads | met |
+| phase_decode (own row) | 0 errors | 0 | every corner | schematic + drawn loads | met |
+| bootstrap_stress (own row, design review O2) | at most 1.98 V | 2.037 V | ff_hot, vin = 1.0 V | extracted | missed by 57 mV, pending |
+| dnl, missing_codes, inl, inl_stretch, model_agreement | | | | | not built yet: the real-number model comes later |
+| logic_bench, logic_reset, flow_routing, flow_setup, flow_hold | | | | | not built yet: the controller bench and flow come later |
 
-The run ends SIGNOFF OPEN: everything that fails stands in `signoff/pending` with its reason.
-The planted faults and the drawn front end are not built yet and are listed there too.
-`signoff run` alone took 2218 s (37 minutes) on 8 cores in that run, over the 30 minutes that
-design review B3 allows for the whole of CI; this stands in `signoff/pending` as ci_time.
-`bash .ci/run` on a fresh clone of commit f097120 with an empty HOME, on 8 cores, was green
-and took 2184 s (36 minutes) wall time, of which `signoff run` took 2179 s; it gave the same
-figures as the table. The B3 budget of 30 minutes is therefore missed by 6 minutes.
+The drawn blocks pass KLayout's DRC deck and Magic's full rules with no error, and LVS matches
+all three (ft_bootstrap 11 devices, ft_refswitch 20, ft_caparray 35; areas 496, 565 and
+1710 um2). Both planted faults are caught: ota_zero_lost (C1 of the OTA wired straight to its
+output) fails the stability row, and cs_top_on_sum (a Cs top plate strapped to the summing node
+in the layout script) fails LVS. The main configuration ends SIGNOFF OPEN, because what fails
+stands in `signoff/pending` with its reason. The front-end configuration ends SIGNOFF PASS.
+The crossings of the specification's ranges are recorded in `doc/crossings.rst`.
+
+### Simulation cost
+
+CI_TIME_PARAGRAPH
+
+`make simcost` at commit SIMCOST_COMMIT printed the CPU time of each bench at tt, from the
+analysis time in its ngspice log:
+
+SIMCOST_TABLE
 
 ### What the conversion waveforms show
 
@@ -98,31 +113,34 @@ The conversion bench writes the phases, the bootstrapped gate, the integrator ou
 decision into `conversion.raw`, and `benches/waveforms.py` reads them for the first conversion
 after wake-up (`python3 benches/waveforms.py RAW`; its figures are printed with each
 conversion run). In the run above, at tt for 5 mV, 500 mV and 990 mV and at ss_cold and ff_hot
-for 500 mV, schematic:
+for 500 mV, schematic with the drawn blocks extracted:
 
 - Phases: phase 1 (phi1, s1e) and phase 2 (s2e, sh2e) never overlap. The smallest gap
-  between them is 3.8 ns at ff_hot, 4.7 ns at tt and 6.5 ns at ss_cold.
-- Bootstrapped gate: while s1e samples, the gate sits above the input by 1.64 to 1.71 V at tt
-  (avdd 1.8 V), 1.52 to 1.53 V at ss_cold (1.62 V) and 1.77 to 1.79 V at ff_hot (1.98 V),
-  that is vin + 0.89 to 0.95 avdd; the rest of avdd is shared with the gate's own capacitance.
-- Integrator: the levels held at each falling clock edge lie between 0.706 V (5 mV input) and
-  1.101 V (990 mV input), so at 990 mV the top level is 1.4 mV above the plan's 0.70 to 1.10 V
-  (vcm + k vin with k a little above 0.2). At the start of each phase 2 the output kicks for
-  under a nanosecond, to 0.691 V and 1.120 V at the two ends, and recovers within the phase.
+  between them is 4.0 ns at ff_hot, 4.8 ns at tt and 6.9 ns at ss_cold.
+- Bootstrapped gate: while s1e samples, the gate sits above the input by 1.48 to 1.60 V at tt
+  (avdd 1.8 V), 1.40 to 1.43 V at ss_cold (1.62 V) and 1.63 to 1.68 V at ff_hot (1.98 V),
+  that is vin + 0.82 to 0.89 avdd. The extracted gate and top-plate wiring take the rest.
+- Integrator: the levels held at each falling clock edge lie between 0.707 V (5 mV input) and
+  1.100 V (990 mV input) at tt. At ss_cold, 500 mV, they reach 1.135 V. At the start of each
+  phase 2 the output kicks for under a nanosecond, to 0.693 V and 1.119 V at the two ends at
+  tt, and recovers within the phase.
 - Comparator: at each of the 256 falling clock edges of the conversion, where the controller
   samples cmp, cmp is below 20 % or above 80 % of dvdd; none is undecided.
 
 `doc/plots/conversion_tt.png` shows the first two cycles of the conversion and the whole
-integrator trace at tt, 500 mV (`make plots`, schematic).
+integrator trace at tt, 500 mV (`make plots`). It was drawn at commit 49a94d1 from the
+schematic before the front end was drawn, and has not been redrawn.
+`doc/plots/ft_bootstrap_layout.png`, `ft_refswitch_layout.png` and `ft_caparray_layout.png`
+show the drawn blocks (`make layout-plots`, from the GDS that `make layout` writes).
 
 ## Using it
 
 You need the tools of this machine's `chip` image on PATH: xschem, ngspice with d_cosim and
-Icarus Verilog (ivlng), iverilog and vvp, python3, and `signoff`, the project's sign-off
-command. The kit is read from `$PDK_ROOT` (sky130A).
+Icarus Verilog (ivlng), iverilog and vvp, Magic, KLayout, flock, python3, and `signoff`, the
+project's sign-off command. The kit is read from `$PDK_ROOT` (sky130A).
 
-Run one conversion of the whole circuit at the typical corner (builds the netlists and the
-controller first):
+Run one conversion of the whole circuit at the typical corner (builds the netlists, the
+layouts and the controller first):
 
     make conversion
 
@@ -133,16 +151,23 @@ Run the tests (the measurement code and the controller's directed Icarus test):
 `make signoff` runs every row of `signoff/fluxtally.toml` at every corner. Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`, with its reason and best figure. `bash .ci/run` builds everything from
-source, runs the sign-off and the tests, and prints its wall time.
+source, runs both sign-off configurations and the tests side by side, and prints its wall and
+CPU time.
+
+`make layout` writes the GDS of the drawn blocks into `build/layout/` from the Magic scripts,
+and `make layout-plots` draws them. `make simcost` and `make crossings` are recorded runs
+outside CI.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells as xschem schematics, with the scripts that generate them |
+| `xschem/` | leaf cells as xschem schematics, and the scripts that write the capacitor array and the phase generator |
+| `layout/` | Magic Tcl scripts of ft_bootstrap, ft_refswitch and ft_caparray, and the PNG drawer |
 | `spice/` | `ft_core` and `fluxtally`, hand-written SPICE |
 | `rtl/` | `ft_controller` and its d_cosim wrapper |
 | `benches/` | ngspice testbenches, the front-end fixture, and the measurement code their post scripts use |
-| `tests/` | pytest tests of the measurement code and the controller's Icarus test |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table, notes on design failures, and `plots/` with the conversion plot (made by `make plots`) |
+| `tests/` | pytest tests of the measurement code, the controller's Icarus test, and the planted faults in `tests/faults/` |
+| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
+| `crossings/` | the configuration of the crossing runs |
+| `doc/` | design review table, crossing results, notes on design failures, and `plots/` |
