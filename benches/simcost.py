@@ -35,7 +35,9 @@ def collect(top):
         spec = os.path.join(top, config, "spec")
         if not os.path.isdir(spec):
             continue
-        for bench in sorted(os.listdir(spec)):
+        # signoff also leaves table.md and values.csv beside the bench folders
+        benches = [name for name in sorted(os.listdir(spec)) if os.path.isdir(os.path.join(spec, name))]
+        for bench in benches:
             for run in sorted(os.listdir(os.path.join(spec, bench))):
                 log = os.path.join(spec, bench, run, "run.log")
                 if not os.path.isfile(log):
@@ -60,13 +62,13 @@ def main(argv):
     except (OSError, MeasureError) as error:
         print(f"simcost.py: {error}", file=sys.stderr)
         return 1
-    print(f"{'configuration':14} {'bench':12} {'runs':>4} {'longest run s':>14} {'all runs s':>11}")
+    print(f"{'folder':22} {'bench':12} {'runs':>4} {'longest run s':>14} {'all runs s':>11}")
     total = 0.0
     for (config, bench), runs in sorted(table.items()):
         longest = max(seconds for _, seconds in runs)
         summed = sum(seconds for _, seconds in runs)
         total += summed
-        print(f"{config:14} {bench:12} {len(runs):4d} {longest:14.1f} {summed:11.1f}")
+        print(f"{config:22} {bench:12} {len(runs):4d} {longest:14.1f} {summed:11.1f}")
     print(f"total CPU time of the analyses: {total:.0f} s ({total / 60:.1f} min)")
     return 0
 

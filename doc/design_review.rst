@@ -32,8 +32,8 @@ says so and the item stands in ``signoff/pending``.
        against the body only while the channel is inverted, as in the usual bootstrapped switch.
        The gate discharge device was halved to soften the turn-off edge.
      - Own row bootstrap_stress (``bootstrap`` bench: largest Vgs, Vgd and Vds of every device at
-       ff_hot, vin = 1.0 V). Unmet by 6 mV at the turn-off edge and pending; design note
-       "Bootstrap terminal stress at the turn-off edge".
+       ff_hot, vin = 1.0 V). Unmet at the turn-off edge, 2.037 V with the drawn block
+       extracted, and pending; design note "Bootstrap terminal stress at the turn-off edge".
    * - O3
      - medium
      - Sampling cmp on the rising edge leaves only the phase-generator and comparator delays as
@@ -96,10 +96,9 @@ says so and the item stands in ``signoff/pending``.
      - medium
      - CI time of the checks and faults exceeds 30 minutes on 8 cores with a fault on a
        30-sample row.
-     - Planned: conversion runs under 4 CPU minutes, short transfer runs, faults on short
-       benches only. Not reached: a conversion run takes about 20 CPU minutes on the schematic
-       (design note "Simulation time over the CI budget").
-     - CI wall time in the README; pending as ci_time.
+     - Conversion runs under 7 CPU minutes and transfer samples under 20 CPU seconds (V4),
+       faults on the stability row and on LVS only.
+     - ``make simcost`` and the CI wall and CPU time in the README.
    * - R1
      - medium
      - A controller that changes first on the falling edge races the phase generator's first

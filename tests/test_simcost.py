@@ -41,6 +41,7 @@ def test_collects_every_run(tmp_path):
     write_run(tmp_path, "fluxtally", "transfer", "tt", "Total analysis time (seconds) = 20\n")
     write_run(tmp_path, "fluxtally", "conversion", "tt_vin_0.5", "Total analysis time (seconds) = 400\n")
     write_run(tmp_path, "fluxtally", "conversion", "tt_vin_0.99", "Total analysis time (seconds) = 440\n")
+    (tmp_path / "fluxtally" / "spec" / "table.md").write_text("| Row |\n")
     table = collect(tmp_path)
     assert sorted(seconds for _, seconds in table[("fluxtally", "conversion")]) == [400, 440]
     assert table[("fluxtally", "transfer")] == [("tt", 20)]

@@ -4,9 +4,10 @@ Comparator decisions at 1 mV
 The plan budgets the comparator to decide a 1 mV input within 3 ns at ss_cold. The
 ``comparator`` bench (``benches/comparator.sp``) alternates inp 1 mV above and below vcm, each
 input behind 1 kOhm and 0.5 pF of MIM, and reads the decision of four clock edges after a
-preset. In ``signoff sim crossings/crossings.toml comparator`` and the same deck under
-``signoff/fluxtally.toml`` (schematic) it decided every edge right at ss_cold in 1.27 ns, but at
-tt and ff_hot each of the four decisions repeated the previous one. At 2 mV and more every
+preset. In ``signoff sim`` runs of the deck at the locked corners and in
+``make crossings`` (schematic) it decided every edge right at ss_cold in 1.27 ns, but at
+tt, ff_hot and the crossing of fast devices with high resistors and capacitors (1.98 V,
+125 C) each of the four decisions repeated the previous one. At 2 mV and more every
 decision was right at tt, in 0.81 ns.
 
 Cause
@@ -17,8 +18,7 @@ Cause
 Effect
   In the first-order loop a comparator error of a few millivolts only moves the integrator
   residue, which the 0.2 V reference step of each cycle absorbs: the conversion rows meet
-  their limits at every corner. The model of a later work item carries the comparator offset
-  as a parameter.
+  their limits at every corner (README results).
 
 First bench
   The first version of the bench drove inp through 1 kOhm and 10 fF with inn on an ideal
@@ -27,5 +27,6 @@ First bench
   the core, where inp is the OTA output with its 0.9 pF load.
 
 Status
-  Open. The bench runs in ``make crossings`` with its own rows comparator_decision and
-  comparator_time, and its figures are recorded in ``doc/crossings.rst``.
+  Open, and listed in ``signoff/pending`` as comparator_1mv. The bench runs in
+  ``make crossings`` with its own rows comparator_decision and comparator_time, and its
+  figures are recorded in ``doc/crossings.rst``.

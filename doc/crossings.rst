@@ -1,0 +1,151 @@
+Crossings
+=========
+
+The locked corners pair slow devices with cold and a low supply, and fast devices with hot and
+a high supply. The crossings below take each block's shortest bench to the other ends that the
+specification's ranges allow. They run once, outside CI, as ``make crossings``, which is
+``signoff run crossings/crossings.toml``. Every figure on this page comes from that run at
+commit 1feff15, on the schematics of ft_bias, ft_ota, ft_comparator and ft_phases with the
+drawn ft_bootstrap, ft_refswitch and ft_caparray extracted. The transfer bench runs without
+mismatch here, so its offset and gain are the nominal ones.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - avdd, dvdd
+     - Temperature
+     - Resistors and capacitors
+   * - ss_cold_1v62
+     - ss
+     - 1.62 V, 1.62 V
+     - -40 C
+     - high
+   * - ff_hot_1v62
+     - ff
+     - 1.62 V, 1.62 V
+     - 125 C
+     - low
+   * - ss_hot_1v62
+     - ss
+     - 1.62 V, 1.62 V
+     - 125 C
+     - high
+   * - ff_cold_1v98
+     - ff
+     - 1.98 V, 1.98 V
+     - -40 C
+     - low
+   * - ss_cold_lowrc
+     - ss
+     - 1.62 V, 1.62 V
+     - -40 C
+     - low
+   * - ff_hot_highrc
+     - ff
+     - 1.98 V, 1.98 V
+     - 125 C
+     - high
+   * - ff_hot_split (power-down only)
+     - ff
+     - 1.98 V, 1.62 V
+     - 125 C
+     - low
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (bench)
+     - Limit
+     - Worst
+     - Where
+     - Result
+   * - stability (stability)
+     - at least 60 deg
+     - 73.3 deg
+     - ff_hot_1v62
+     - met
+   * - refswitch_on_resistance (refswitch)
+     - at most 100 kOhm
+     - 60.8 kOhm
+     - ss_cold_1v62
+     - met
+   * - refswitch_leakage (refswitch)
+     - at most 0.4 nA
+     - 0.057 nA
+     - ff_hot_1v62
+     - met
+   * - bootstrap_stress (bootstrap)
+     - at most 1.98 V
+     - 2.044 V
+     - ff_cold_1v98, also 2.042 V at ff_hot_highrc
+     - missed, as at ff_hot; pending as fluxtally:spec:bootstrap_stress
+   * - comparator_decision (comparator)
+     - 0 wrong decisions at 1 mV
+     - 4 of 4
+     - ff_hot_highrc, right at the other five crossings
+     - missed, pending as comparator_1mv
+   * - comparator_time (comparator)
+     - at most 3 ns
+     - 1.27 ns where the decisions were right
+     - ss_cold_lowrc
+     - not judged, because the run at ff_hot_highrc gave no decision edge
+   * - phase_gap (phases)
+     - at least 3 ns
+     - 3.32 ns
+     - ff_cold_1v98
+     - met after the fix below
+   * - phase_width (phases)
+     - at least 110 ns
+     - 111.1 ns
+     - ss_cold_1v62 and ss_cold_lowrc
+     - met
+   * - phase_decode (phases)
+     - 0 errors
+     - 0
+     - every crossing
+     - met
+   * - settling (sampling)
+     - at most 1 mV
+     - 0.075 mV
+     - ff_hot_highrc, 0 V
+     - met
+   * - offset_error (transfer)
+     - within +/-2 LSB
+     - -0.38 LSB
+     - ss_cold_lowrc
+     - met
+   * - gain_error (transfer)
+     - within +/-2 LSB
+     - +0.08 LSB
+     - ss_hot_1v62
+     - met
+   * - wakeup (wakeup)
+     - at most 10 us
+     - 5.40 us
+     - every crossing
+     - met
+   * - powerdown_current (powerdown)
+     - at most 1 uA
+     - 6.2 nA
+     - ff_hot_highrc and ff_hot_split alike
+     - met
+
+Misses and what was done
+------------------------
+
+- The phase gap was 2.90 ns at ff_cold_1v98 in the first run, at commit f866206. The delay
+  stage of ft_phases was lengthened, and the case is kept in CI as the row phase_gap_cold of
+  ``signoff/fluxtally.toml``, at ff_hot with temp = -40 (design note "Phase gap at the fast,
+  cold, high-supply crossing").
+- The bootstrap stress exceeds the highest supply at ff_cold_1v98 and ff_hot_highrc as it
+  does at ff_hot. The row is pending with its figures (design note "Bootstrap terminal stress
+  at the turn-off edge").
+- The comparator repeats its previous decision at 1 mV at ff_hot_highrc, as it does at tt and
+  ff_hot. It is listed as comparator_1mv (design note "Comparator decisions at 1 mV").
+- With avdd at 1.98 V and dvdd at 1.62 V in power-down (design review L5) the avdd current is
+  6.22 nA, the same as with both supplies at 1.98 V, so no receiving gate is left half on.

@@ -61,7 +61,7 @@ channel by the time drdy rises.
 ## Results
 
 Every figure below comes from `signoff run signoff/fluxtally.toml` and
-`signoff run signoff/ft_frontend.toml` at commit f866206. ft_bootstrap, ft_refswitch and
+`signoff run signoff/ft_frontend.toml` at commit 1feff15. ft_bootstrap, ft_refswitch and
 ft_caparray are drawn in Magic (`layout/`) and simulated from their extracted netlists
 (capacitance only). ft_bias, ft_ota, ft_comparator and ft_phases are the xschem netlists with
 their estimated wire loads, the sky130_fd_sc_hd cells are transistors, and the controller runs
@@ -74,17 +74,18 @@ ss_cold 1.62 V and -40 C, ff_hot 1.98 V and 125 C.
 |---|---|---|---|---|---|
 | conversion_typical: code minus ideal code, first conversion after wake-up | within +/-2 LSB | +1 LSB at 5 mV and 990 mV (codes 2 and 254), 0 at 500 mV | tt | schematic + drawn | met |
 | conversion_corners: the same at 500 mV | within +/-2 LSB | 0 LSB | all three corners | schematic + drawn | met |
-| supply_current: avdd current over one conversion | at most 150 uA | 46.4 uA | tt, 500 mV | schematic + drawn | met |
+| supply_current: avdd current over one conversion | at most 150 uA | 46.6 uA | tt, 500 mV | schematic + drawn | met |
 | wakeup: en to the first conversion that starts with the bias and OTA settled | at most 10 us | 5.40 us | ss_cold | schematic + drawn | met |
 | powerdown_current: avdd current in power-down, clock running | at most 1 uA | 6.2 nA | ff_hot | schematic + drawn | met |
-| settling (ft_frontend): sampled input error 100 ns into phase 1 | at most 1 mV | 0.080 mV | ff_hot, 0 V | extracted, fixture schematic | met |
-| offset_error: 30 mismatch samples a corner | within +/-2 LSB | -1.47 LSB | ff_hot, sample 17 | schematic + drawn | met |
-| gain_error: 30 mismatch samples a corner | within +/-2 LSB | -0.23 LSB | tt, sample 10 | schematic + drawn | met |
+| settling (ft_frontend): sampled input error 100 ns into phase 1 | at most 1 mV | 0.075 mV | ff_hot, 0 V | extracted, fixture schematic | met |
+| offset_error: 30 mismatch samples a corner | within +/-2 LSB | -1.48 LSB | ff_hot, sample 17 | schematic + drawn | met |
+| gain_error: 30 mismatch samples a corner | within +/-2 LSB | +0.24 LSB | ff_hot, sample 13 | schematic + drawn | met |
 | stability: OTA phase margin, hold, integrate and reset | at least 60 deg | 77.1 deg (reset) | ff_hot | schematic + drawn | met |
 | refswitch_on_resistance (own row, design review O1) | at most 100 kOhm | 60.8 kOhm | ss_cold | extracted | met |
 | refswitch_leakage (own row, design review L4) | at most 0.4 nA | 0.056 nA | ff_hot | extracted | met |
-| phase_gap (own row) | at least 3 ns | 3.80 ns | ff_hot | schematic + drawn loads | met |
-| phase_width (own row) | at least 110 ns | 112.6 ns | ss_cold | schematic + drawn loads | met |
+| phase_gap (own row) | at least 3 ns | 4.35 ns | ff_hot | schematic + drawn loads | met |
+| phase_gap_cold (own row, from the crossings) | at least 3 ns | 3.32 ns | ff_hot at -40 C | schematic + drawn loads | met |
+| phase_width (own row) | at least 110 ns | 111.1 ns | ss_cold | schematic + drawn loads | met |
 | phase_decode (own row) | 0 errors | 0 | every corner | schematic + drawn loads | met |
 | bootstrap_stress (own row, design review O2) | at most 1.98 V | 2.037 V | ff_hot, vin = 1.0 V | extracted | missed by 57 mV, pending |
 | dnl, missing_codes, inl, inl_stretch, model_agreement | | | | | not built yet: the real-number model comes later |
@@ -100,12 +101,30 @@ The crossings of the specification's ranges are recorded in `doc/crossings.rst`.
 
 ### Simulation cost
 
-CI_TIME_PARAGRAPH
+`signoff run signoff/fluxtally.toml` at commit 1feff15 took 5 minutes 59 seconds of wall time
+and 46 CPU minutes on 8 cores, planted fault included. `signoff run signoff/ft_frontend.toml`
+takes under a minute.
 
-`make simcost` at commit SIMCOST_COMMIT printed the CPU time of each bench at tt, from the
-analysis time in its ngspice log:
+`make simcost` on the benches of commit 1feff15 printed the CPU time of each bench at tt, from
+the analysis time in its ngspice log (the transfer bench without mismatch, one run of each
+input where a row names several):
 
-SIMCOST_TABLE
+```
+folder                 bench        runs  longest run s  all runs s
+fluxtally.conversion   conversion      3          285.8       845.7
+fluxtally.powerdown    powerdown       1           50.8        50.8
+fluxtally.refswitch    refswitch       1            0.0         0.0
+fluxtally.sampling     sampling        3            6.0        17.4
+fluxtally.stability    stability       1            0.9         0.9
+fluxtally.transfer     transfer        1           10.0        10.0
+fluxtally.wakeup       wakeup          1           91.3        91.3
+ft_frontend.sampling   sampling        3            5.8        17.0
+total CPU time of the analyses: 1033 s (17.2 min)
+```
+
+A whole-circuit conversion takes 4.8 CPU minutes at most and a transfer sample 10 CPU seconds,
+within the 7 minutes and 20 seconds of the CI budget. Before this work the same runs took 27
+to 31 and about 60 (design note "Simulation time over the CI budget").
 
 ### What the conversion waveforms show
 
@@ -116,14 +135,14 @@ conversion run). In the run above, at tt for 5 mV, 500 mV and 990 mV and at ss_c
 for 500 mV, schematic with the drawn blocks extracted:
 
 - Phases: phase 1 (phi1, s1e) and phase 2 (s2e, sh2e) never overlap. The smallest gap
-  between them is 4.0 ns at ff_hot, 4.8 ns at tt and 6.9 ns at ss_cold.
-- Bootstrapped gate: while s1e samples, the gate sits above the input by 1.48 to 1.60 V at tt
+  between them is 4.6 ns at ff_hot, 5.3 ns at tt and 8.0 ns at ss_cold.
+- Bootstrapped gate: while s1e samples, the gate sits above the input by 1.48 to 1.61 V at tt
   (avdd 1.8 V), 1.40 to 1.43 V at ss_cold (1.62 V) and 1.63 to 1.68 V at ff_hot (1.98 V),
   that is vin + 0.82 to 0.89 avdd. The extracted gate and top-plate wiring take the rest.
-- Integrator: the levels held at each falling clock edge lie between 0.707 V (5 mV input) and
-  1.100 V (990 mV input) at tt. At ss_cold, 500 mV, they reach 1.135 V. At the start of each
-  phase 2 the output kicks for under a nanosecond, to 0.693 V and 1.119 V at the two ends at
-  tt, and recovers within the phase.
+- Integrator: the levels held at each falling clock edge lie between 0.708 V (5 mV input) and
+  1.101 V (990 mV input) at tt, so at 990 mV the top level is 1 mV above the plan's 0.70 to
+  1.10 V. At the start of each phase 2 the output kicks for under a nanosecond, to 0.694 V and
+  1.119 V at the two ends at tt, and recovers within the phase.
 - Comparator: at each of the 256 falling clock edges of the conversion, where the controller
   samples cmp, cmp is below 20 % or above 80 % of dvdd; none is undecided.
 
