@@ -60,7 +60,7 @@ doc/plots/%_layout.png: build/layout/%.gds layout/plot.py
 	klayout -zz -r layout/plot.py -rd gds=$< -rd png=$@
 
 # CPU time of each bench at tt, read from its ngspice log (recorded, not a CI gate)
-SIMCOST_BENCHES := conversion wakeup powerdown sampling transfer stability refswitch
+SIMCOST_BENCHES := conversion wakeup powerdown sampling transfer stability refswitch phases
 simcost: all
 	rm -rf build/simcost
 	for bench in $(SIMCOST_BENCHES); do \

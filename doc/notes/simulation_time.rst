@@ -35,3 +35,7 @@ Fix
 
   ``make simcost`` prints the CPU time of every bench at tt, and the README quotes it with
   the CI time.
+
+Result
+  ``bash .ci/run`` on a fresh clone of commit 7cf6450 on 8 cores took 447 s of wall time and
+  57 CPU minutes, against 2184 s before. ci_time has left ``signoff/pending``.

@@ -103,26 +103,33 @@ The crossings of the specification's ranges are recorded in `doc/crossings.rst`.
 
 `signoff run signoff/fluxtally.toml` at commit 1feff15 took 5 minutes 59 seconds of wall time
 and 46 CPU minutes on 8 cores, planted fault included. `signoff run signoff/ft_frontend.toml`
-takes under a minute.
+takes under a minute. `bash .ci/run` on a fresh clone of commit 7cf6450, with an empty HOME and
+shared/ beside it, on 8 cores, was green in 447 s (7.5 minutes) of wall time and used 57 CPU
+minutes (56.9 user and 0.8 system, as `times` printed it), within the 30 minutes and 120 CPU
+minutes of design review B3. On a 2-core machine that would be about 30 minutes, an estimate
+from the CPU time that was not run there.
 
-`make simcost` on the benches of commit 1feff15 printed the CPU time of each bench at tt, from
+`make simcost` on the benches of commit 7cf6450 printed the CPU time of each bench at tt, from
 the analysis time in its ngspice log (the transfer bench without mismatch, one run of each
-input where a row names several):
+input where a row names several). The phases bench also ran at tt with temp = -40, which the
+row phase_gap_cold names, and the refswitch bench is a DC sweep, whose analysis time ngspice
+does not add to the total it prints:
 
 ```
 folder                 bench        runs  longest run s  all runs s
-fluxtally.conversion   conversion      3          285.8       845.7
-fluxtally.powerdown    powerdown       1           50.8        50.8
+fluxtally.conversion   conversion      3          302.3       900.7
+fluxtally.phases       phases          2            7.4        13.9
+fluxtally.powerdown    powerdown       1           38.0        38.0
 fluxtally.refswitch    refswitch       1            0.0         0.0
-fluxtally.sampling     sampling        3            6.0        17.4
+fluxtally.sampling     sampling        3            6.5        18.9
 fluxtally.stability    stability       1            0.9         0.9
 fluxtally.transfer     transfer        1           10.0        10.0
-fluxtally.wakeup       wakeup          1           91.3        91.3
-ft_frontend.sampling   sampling        3            5.8        17.0
-total CPU time of the analyses: 1033 s (17.2 min)
+fluxtally.wakeup       wakeup          1           87.7        87.7
+ft_frontend.sampling   sampling        3            5.8        17.3
+total CPU time of the analyses: 1087 s (18.1 min)
 ```
 
-A whole-circuit conversion takes 4.8 CPU minutes at most and a transfer sample 10 CPU seconds,
+A whole-circuit conversion takes 5.0 CPU minutes at most and a transfer sample 10 CPU seconds,
 within the 7 minutes and 20 seconds of the CI budget. Before this work the same runs took 27
 to 31 and about 60 (design note "Simulation time over the CI budget").
 
