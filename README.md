@@ -112,8 +112,8 @@ from the CPU time that was not run there.
 `make simcost` on the benches of commit 7cf6450 printed the CPU time of each bench at tt, from
 the analysis time in its ngspice log (the transfer bench without mismatch, one run of each
 input where a row names several). The phases bench also ran at tt with temp = -40, which the
-row phase_gap_cold names, and the refswitch bench is a DC sweep, whose analysis time ngspice
-does not add to the total it prints:
+row phase_gap_cold names. The refswitch bench runs a DC sweep, for which its log reports an
+analysis time of 0.0 s:
 
 ```
 folder                 bench        runs  longest run s  all runs s
