@@ -8,9 +8,9 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 
-.PHONY: all netlist layout cosim test conversion signoff plots layout-plots simcost crossings schematics clean
+.PHONY: all netlist layout cosim model histogram test conversion signoff plots layout-plots simcost crossings schematics clean
 
-all: netlist layout cosim
+all: netlist layout cosim model
 
 netlist: $(NETLISTS)
 
@@ -35,6 +35,17 @@ cosim: build/cosim/ft_controller
 build/cosim/ft_controller: rtl/ft_controller.sv rtl/ft_controller_cosim.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
+
+# Verilator image of the model under the controller, for code records
+MODEL_SOURCES := rtl/ft_controller.sv model/ft_model.sv model/ft_histogram_tb.sv
+
+model: build/model/ft_histogram
+
+build/model/ft_histogram: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	verilator --binary --timing -O3 -Wno-fatal -Wno-lint -Wno-style --top-module ft_histogram_tb \
+	  --Mdir build/model/obj -o ../ft_histogram $(MODEL_SOURCES) > build/model/verilator.log 2>&1 \
+	  || { tail -20 build/model/verilator.log; exit 1; }
 
 test:
 	$(PYTHON) -m pytest -q tests

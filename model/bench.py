@@ -1,0 +1,145 @@
+"""Linearity and agreement benches of the real-number model."""
+
+import os
+import re
+import subprocess
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import fit  # noqa: E402
+from measure import MeasureError, code_from_bits, read_figures, require  # noqa: E402
+
+MODEL = os.path.join(ROOT, "build", "model", "ft_histogram")
+CELLS = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.ref", "sky130_fd_sc_hd",
+                     "spice", "sky130_fd_sc_hd.spice")
+SPICEINIT = "set num_threads=1\nset xtrtol=7\n"
+
+
+class BenchError(RuntimeError):
+    """A run that failed or printed no usable result."""
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    return [os.environ[name] for name in names]
+
+
+def deck_body(path):
+    """A deck below its title, with $ROOT filled in and the supply parameters left to the header."""
+    with open(path) as handle:
+        lines = handle.read().splitlines()[1:]
+    body = []
+    for line in lines:
+        line = line.replace("$ROOT", ROOT).replace("ROOT/", ROOT + "/")
+        if line.startswith(".param"):
+            line = re.sub(r"\b(vdd|dvdd)=\S+", "", line)
+            if line.split() == [".param"]:
+                continue
+        body.append(line)
+    return "\n".join(body) + "\n"
+
+
+def simulate(name, source, directory, header, netlist):
+    """Run one block deck at this corner and return its log."""
+    folder = os.path.join(directory, name)
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
+    deck = os.path.join(folder, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write(f"fluxtally model run {name}\n.include {header}\n.include {netlist}\n"
+                     f".include {CELLS}\n")
+        handle.write(deck_body(source))
+    print(f"model: running {name}", file=sys.stderr, flush=True)
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
+                            timeout=1800)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0 or re.search(r"^\s*Error\b|simulation\(s\) aborted", log, re.M):
+        raise BenchError(f"ngspice failed on {name}, see {folder}/{name}.log")
+    return log
+
+
+def parameters(directory, header, netlist):
+    """Fit the model to this corner's OTA curve and front-end steps; return the file's path."""
+    curve = fit.read_curve(simulate("ota_curve", os.path.join(HERE, "ota_curve.spice"),
+                                    directory, header, netlist))
+    levels = fit.read_levels(simulate("frontend_steps", os.path.join(HERE, "frontend_steps.spice"),
+                                      directory, header, netlist))
+    values = fit.fit(curve, levels)
+    path = os.path.join(directory, "model_parameters.txt")
+    with open(path, "w") as handle:
+        handle.write(fit.parameter_file(values, curve))
+    for name, value in values.items():
+        print(f"model_{name} = {value:.6g}")
+    return path
+
+
+def run_model(parameter_path, codes_path, *arguments):
+    """Convert with the model and return its codes."""
+    if not os.access(MODEL, os.X_OK):
+        raise BenchError(f"no model image {MODEL}: run make model")
+    command = [MODEL, f"+parameters={parameter_path}", f"+codes={codes_path}", *arguments]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=600)
+    if result.returncode != 0 or "conversions = " not in result.stdout:
+        raise BenchError(f"model run failed: {result.stdout[-500:]} {result.stderr[-500:]}")
+    with open(codes_path) as handle:
+        return [int(line) for line in handle.read().split()]
+
+
+def linearity(directory, header, netlist):
+    parameter_path = parameters(directory, header, netlist)
+    codes = os.path.join(directory, "codes.txt")
+    run_model(parameter_path, codes)
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "histogram.py"), codes,
+                             "--csv", os.path.join(directory, "linearity.csv")],
+                            capture_output=True, text=True, timeout=300)
+    sys.stderr.write(result.stderr)
+    if result.returncode != 0:
+        raise BenchError("histogram analysis failed")
+    print(result.stdout, end="")
+
+
+def agreement(directory, header, netlist):
+    parameter_path = parameters(directory, header, netlist)
+    codes = run_model(parameter_path, os.path.join(directory, "codes.txt"),
+                      "+samples=1", "+amplitude=0", "+middle=0.5")
+    if len(codes) != 1:
+        raise BenchError(f"model gave {len(codes)} codes for one conversion")
+
+    log = simulate("conversion", os.path.join(ROOT, "benches", "conversion.sp"),
+                   directory, header, netlist)
+    figures = read_figures(log)
+    supply, vin = require(figures, "dvdd_v", "vin_v")
+    if abs(vin - 0.5) > 1e-9:
+        raise BenchError(f"transistor conversion ran at {vin} V")
+    transistor = code_from_bits(require(figures, *[f"bit{index}_v" for index in range(8)]), supply)
+    print(f"model_code = {codes[0]}")
+    print(f"transistor_code = {transistor}")
+    print(f"code_difference_lsb = {codes[0] - transistor}")
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("linearity", "agreement"):
+        print("usage: bench.py linearity|agreement (run by signoff)", file=sys.stderr)
+        return 2
+    try:
+        directory, header, netlist = environment()
+        (linearity if argv[1] == "linearity" else agreement)(directory, header, netlist)
+    except (BenchError, fit.FitError, MeasureError, OSError, ValueError,
+            subprocess.TimeoutExpired) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,139 @@
+"""Model parameters from the block runs of one corner."""
+
+import math
+
+VCM = 0.9
+VREF = 1.0
+CURVE_POINTS = 41
+
+# runs of model/frontend_steps.spice: (vin, first cycle, decisions of the four cycles after cycle 0)
+RUNS = ((0.1, 3, (0, 0, 0, 1)), (0.5, 9, (0, 1, 1, 0)), (0.9, 15, (1, 1, 1, 0)))
+LEVEL_CYCLES = range(3, 21)
+
+
+class FitError(ValueError):
+    """Block run output that cannot give a model parameter."""
+
+
+def _numbers(fields, count, line):
+    if len(fields) != count:
+        raise FitError(f"garbled line: {line!r}")
+    try:
+        values = [float(field) for field in fields]
+    except ValueError as error:
+        raise FitError(f"garbled line: {line!r}") from error
+    if not all(math.isfinite(value) for value in values):
+        raise FitError(f"value out of range: {line!r}")
+    return values
+
+
+def read_curve(text):
+    """OTA output and input error from vcm, in rising output order, from 'curve x e' lines."""
+    points = []
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:1] == ["curve"]:
+            points.append(tuple(_numbers(fields[1:], 2, line)))
+    if len(points) != CURVE_POINTS:
+        raise FitError(f"expected {CURVE_POINTS} curve points, found {len(points)}")
+    if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
+        raise FitError("curve outputs do not rise")
+    return points
+
+
+def read_levels(text):
+    """Integrator output from vcm in phase 1 of each cycle, from "phase1_level cycle volts" lines."""
+    levels = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:1] == ["phase1_level"]:
+            cycle, value = _numbers(fields[1:], 2, line)
+            if cycle != int(cycle) or int(cycle) in levels:
+                raise FitError(f"bad or repeated cycle: {line!r}")
+            # A failed measure leaves the sentinel -1 V, far outside the integrator's range.
+            if not 0.2 < value < 1.7:
+                raise FitError(f"level out of range: {line!r}")
+            levels[int(cycle)] = value - VCM
+    missing = [cycle for cycle in LEVEL_CYCLES if cycle not in levels]
+    if missing:
+        raise FitError(f"no level for cycles {missing}")
+    return levels
+
+
+def ota_error(curve, x):
+    """Input error at output x, linear between points and flat beyond, as the model does."""
+    if x <= curve[0][0]:
+        return curve[0][1]
+    for (x0, e0), (x1, e1) in zip(curve, curve[1:]):
+        if x <= x1:
+            return e0 + (e1 - e0) * (x - x0) / (x1 - x0)
+    return curve[-1][1]
+
+
+def fit(curve, levels):
+    """Gain, half-step gain, reset level and injection against vin, as a parameter dict.
+
+    Each transfer obeys x1 - (1 + k) e(x1) = x0 - e(x0) + k (vin - d vref) + q(vin), with e the
+    OTA curve. The d = 1 and d = 0 steps at one vin give k, the rest gives q at that vin, and a
+    parabola through the three inputs gives q against vin.
+    """
+    def moved(x0, x1, load):
+        return x1 - load * ota_error(curve, x1) - x0 + ota_error(curve, x0)
+
+    gain = 0.2
+    for _ in range(3):
+        sums = []
+        for vin, start, decisions in RUNS:
+            ones = [moved(levels[start + index], levels[start + index + 1], 1 + gain)
+                    for index, d in enumerate(decisions, 1) if d]
+            zeros = [moved(levels[start + index], levels[start + index + 1], 1 + gain)
+                     for index, d in enumerate(decisions, 1) if not d]
+            sums.append((sum(zeros) / len(zeros) - sum(ones) / len(ones)) / VREF)
+        gain = sum(sums) / len(sums)
+    if not 0.05 < gain < 0.5:
+        raise FitError(f"integrator gain {gain:.4f} is no integrator")
+
+    injections = []
+    for vin, start, decisions in RUNS:
+        residues = [moved(levels[start + index], levels[start + index + 1], 1 + gain)
+                    - gain * (vin - d * VREF) for index, d in enumerate(decisions, 1)]
+        injections.append(sum(residues) / len(residues))
+
+    # parabola through the three inputs, about 0.5 V
+    (xa, qa), (xb, qb), (xc, qc) = [(vin - 0.5, q) for (vin, _, _), q in zip(RUNS, injections)]
+    slope_ab = (qb - qa) / (xb - xa)
+    slope_bc = (qc - qb) / (xc - xb)
+    curvature = (slope_bc - slope_ab) / (xc - xa)
+    slope = slope_ab - curvature * (xa + xb)
+    constant = qb - slope * xb - curvature * xb * xb
+
+    def injection(vin):
+        x = vin - 0.5
+        return constant + slope * x + curvature * x * x
+
+    # cycle 0: x1 - (1 + k + h) e(x1) = r - e(r) + k vin - h vref + q(vin)
+    reset_level = sum(levels[start] for _, start, _ in RUNS) / len(RUNS)
+    half_gain = 0.1
+    for _ in range(3):
+        estimates = [(moved(reset_level, levels[start + 1], 1 + gain + half_gain) * -1
+                      + gain * vin + injection(vin)) / VREF for vin, start, _ in RUNS]
+        half_gain = sum(estimates) / len(estimates)
+    if not 0.02 < half_gain < 0.3:
+        raise FitError(f"half-step gain {half_gain:.4f} is out of range")
+
+    return {
+        "gain": gain,
+        "half_gain": half_gain,
+        "reset_level": reset_level,
+        "injection0": constant,
+        "injection1": slope,
+        "injection2": curvature,
+        "comparator_offset": 0.0,
+    }
+
+
+def parameter_file(parameters, curve):
+    """The model's parameter file: 'name value' lines, then 'curve x e' lines."""
+    lines = [f"{name} {value:.9g}" for name, value in parameters.items()]
+    lines += [f"curve {x:.9g} {e:.9g}" for x, e in curve]
+    return "\n".join(lines) + "\n"
