@@ -39,13 +39,14 @@ says so and the item stands in ``signoff/pending``.
      - Sampling cmp on the rising edge leaves only the phase-generator and comparator delays as
        hold margin, which the flow's timing analysis does not see.
      - The controller samples the latched decision on the falling clock edge.
-     - Controller test in Icarus (``tests/test_controller.py``) and the conversion rows. The
-       logic bench with cmp moving at both ends of its window is not built yet.
+     - Rows logic_bench and logic_reset (``logic`` bench in Icarus), whose code checks run with
+       cmp moving 1 ns after the rising edge and 5 ns before the falling edge, and the
+       conversion rows.
    * - O4, L2
      - medium
      - drdy pulses only when the code changes, so code 0 or a steady input never raises it.
      - drdy pulses after every completed conversion.
-     - Controller test: repeated code 128 and code 0 both raise drdy.
+     - Row logic_bench: repeated codes 0, 128 and 255 each raise drdy for one clock period.
    * - L1
      - high
      - The bench's 5 uA keeps flowing into the parked ibias pin, five times the power-down limit.
@@ -73,14 +74,14 @@ says so and the item stands in ``signoff/pending``.
      - With avdd at 1.98 V and dvdd at 1.62 V, a 1.62 V logic high on an avdd gate leaves its
        PMOS partly on in power-down.
      - Every wire into ft_core is at 0 V in power-down (pd_n, first and the gated clock).
-     - Controller test checks the three wires in power-down. Crossing ff_hot_split of
+     - Row logic_bench checks the three wires in power-down. Crossing ff_hot_split of
        ``make crossings`` runs the power-down bench at avdd 1.98 V and dvdd 1.62 V
        (``doc/crossings.rst``).
    * - L6
      - low
      - en falling in cycle 0, before the 256th decision is sampled, loads a short code.
      - Such a conversion is discarded and raises no drdy.
-     - Controller test: en falls in cycle 0 before the falling edge and in cycle 255.
+     - Row logic_bench: en falls in cycle 0 before the falling edge and in cycle 255 after it.
    * - B1
      - high
      - The folding-node pole with 16 uA leaves 49 to 56 deg of phase margin in hold and reset.
@@ -105,7 +106,7 @@ says so and the item stands in ``signoff/pending``.
        latch, which can reset Ci late in cycle 255 and lose the half step in cycle 0.
      - first is a register on the rising clock edge, and only cmp is sampled on the falling
        edge. first must reach ft_phases before phi1 rises.
-     - Controller test checks that first changes only just after a rising edge. The check with
+     - Row logic_bench checks that first changes only at a rising edge. The check with
        the routed controller's delay waits for the flow and is pending.
    * - R2
      - medium
@@ -113,7 +114,7 @@ says so and the item stands in ``signoff/pending``.
        decision is taken in the next cycle 0, after phase 1 has sampled the old channel.
      - vin must be steady from the start of cycle 0. After a channel change, discard the next
        code or restart through en.
-     - Controller test: a change from full scale to 0 V 1 us after drdy gives code 5, and the
+     - Row logic_bench: a change from full scale to 0 V 1.1 us after drdy gives code 5, and the
        code after it is 0.
    * - R3
      - medium
@@ -130,7 +131,7 @@ says so and the item stands in ``signoff/pending``.
        code as new after wake-up.
      - drdy and any pending completion clear asynchronously while en is low, and code is kept.
        Power-down can therefore shorten the drdy pulse.
-     - Controller test stops the clock while drdy is high.
+     - Row logic_bench stops the clock while drdy is high.
    * - V1
      - medium
      - The stability bench loaded the OTA with its own copies of the switches and unit

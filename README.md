@@ -170,9 +170,14 @@ layouts and the controller first):
 
     make conversion
 
-Run the tests (the measurement code and the controller's directed Icarus test):
+Run the tests (the measurement code, the logic bench's runner, and one run of the logic bench):
 
     make test
+
+Run the controller's logic bench alone. It compiles the controller with the real-number model and
+the self-checking testbench in Icarus, and prints the failed checks and the unknown outputs:
+
+    signoff sim signoff/fluxtally.toml logic --corner tt
 
 `make signoff` runs every row of `signoff/fluxtally.toml` at every corner. Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
@@ -192,8 +197,8 @@ outside CI.
 | `layout/` | Magic Tcl scripts of ft_bootstrap, ft_refswitch and ft_caparray, and the PNG drawer |
 | `spice/` | `ft_core` and `fluxtally`, hand-written SPICE |
 | `rtl/` | `ft_controller` and its d_cosim wrapper |
-| `benches/` | ngspice testbenches, the front-end fixture, and the measurement code their post scripts use |
-| `tests/` | pytest tests of the measurement code, the controller's Icarus test, and the planted faults in `tests/faults/` |
+| `benches/` | ngspice testbenches, the front-end fixture, the controller's logic testbench and its runner, and the measurement code their post scripts use |
+| `tests/` | pytest tests of the measurement code and the logic bench runner, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing runs |
 | `doc/` | design review table, crossing results, notes on design failures, and `plots/` |
