@@ -106,8 +106,9 @@ says so and the item stands in ``signoff/pending``.
        latch, which can reset Ci late in cycle 255 and lose the half step in cycle 0.
      - first is a register on the rising clock edge, and only cmp is sampled on the falling
        edge. first must reach ft_phases before phi1 rises.
-     - Row logic_bench checks that first changes only at a rising edge. The check with
-       the routed controller's delay waits for the flow and is pending.
+     - Row logic_bench checks that first changes only at a rising edge. Own row
+       first_timing at every corner: the routed controller's clock-to-first and
+       clock-to-clk_core delays from OpenSTA drive ft_phases and its loads in ngspice.
    * - R2
      - medium
      - A channel change after drdy reaches the next conversion's samples, because the 256th
