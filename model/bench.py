@@ -2,6 +2,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -14,6 +15,7 @@ import fit  # noqa: E402
 from measure import MeasureError, code_from_bits, read_figures, require  # noqa: E402
 
 MODEL = os.path.join(ROOT, "build", "model", "ft_histogram")
+COSIM = os.path.join(ROOT, "build", "cosim", "ft_controller")
 CELLS = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.ref", "sky130_fd_sc_hd",
                      "spice", "sky130_fd_sc_hd.spice")
 SPICEINIT = "set num_threads=1\nset xtrtol=7\n"
@@ -31,17 +33,35 @@ def environment():
     return [os.environ[name] for name in names]
 
 
-def deck_body(path):
-    """A deck below its title, with $ROOT filled in and the supply parameters left to the header."""
+def deck_lines(path):
+    """A project deck's lines with its project includes inlined and $ROOT filled in."""
+    lines = []
     with open(path) as handle:
-        lines = handle.read().splitlines()[1:]
+        for line in handle.read().splitlines():
+            line = line.replace("$ROOT", ROOT).replace("ROOT/", ROOT + "/")
+            fields = line.split()
+            if fields[:1] == [".include"] and fields[1].startswith(ROOT + "/"):
+                lines += deck_lines(fields[1])
+            else:
+                lines.append(line)
+    return lines
+
+
+def deck_body(path, folder):
+    """A deck below its title, with the supply parameters left to the header.
+
+    ngspice lowercases the d_cosim path, so the controller image is copied into the run
+    folder and named there.
+    """
     body = []
-    for line in lines:
-        line = line.replace("$ROOT", ROOT).replace("ROOT/", ROOT + "/")
+    for line in deck_lines(path)[1:]:
         if line.startswith(".param"):
             line = re.sub(r"\b(vdd|dvdd)=\S+", "", line)
             if line.split() == [".param"]:
                 continue
+        if COSIM in line:
+            shutil.copy(COSIM, os.path.join(folder, "ft_controller_cosim"))
+            line = line.replace(COSIM, "./ft_controller_cosim")
         body.append(line)
     return "\n".join(body) + "\n"
 
@@ -56,7 +76,7 @@ def simulate(name, source, directory, header, netlist):
     with open(deck, "w") as handle:
         handle.write(f"fluxtally model run {name}\n.include {header}\n.include {netlist}\n"
                      f".include {CELLS}\n")
-        handle.write(deck_body(source))
+        handle.write(deck_body(source, folder))
     print(f"model: running {name}", file=sys.stderr, flush=True)
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
                             timeout=1800)
