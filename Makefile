@@ -56,12 +56,33 @@ conversion: all
 signoff: all
 	signoff run signoff/fluxtally.toml
 
-# doc/plots/conversion_tt.png: waveforms of one conversion at tt with vin = 0.5 V (schematic),
-# drawn by benches/waveforms.py from the bench's raw file
+# doc/plots/conversion_tt.png: waveforms of one conversion at tt with vin = 0.5 V, drawn by
+# benches/waveforms.py from the bench's raw file; doc/plots/wakeup_ss_cold.png: the bias and OTA
+# waking at ss_cold, drawn by benches/wakeup_plot.py from the bench's samples
 plots: all
 	signoff sim signoff/fluxtally.toml conversion --corner tt --at vin=0.5 --out build/plots/conversion
+	signoff sim signoff/fluxtally.toml wakeup --corner ss_cold --out build/plots/wakeup
 	@mkdir -p doc/plots
 	$(PYTHON) benches/waveforms.py build/plots/conversion/spec/conversion/tt_vin_0.5/conversion.raw --plot doc/plots/conversion_tt.png
+	$(PYTHON) benches/wakeup_plot.py build/plots/wakeup/spec/wakeup/ss_cold/run.log doc/plots/wakeup_ss_cold.png
+
+# The model's histogram test at every corner. doc/histogram.rst records the figures with the
+# commit, also when a corner fails, and doc/plots/linearity.png draws DNL and INL against code.
+CORNERS := tt ss_cold ff_hot
+
+histogram: all
+	rm -rf build/histogram
+	@mkdir -p build/histogram doc/plots
+	status=0; \
+	for corner in $(CORNERS); do \
+	  signoff sim signoff/fluxtally.toml linearity --corner $$corner --out build/histogram/$$corner \
+	    > build/histogram/$$corner.log 2>&1 || status=1; \
+	  cat build/histogram/$$corner.log; \
+	  cp build/histogram/$$corner/spec/linearity/$$corner/linearity.csv build/histogram/$$corner.csv || status=1; \
+	done; \
+	$(PYTHON) model/record.py build/histogram doc/histogram.rst $(CORNERS) || status=1; \
+	$(PYTHON) benches/histogram.py --plot doc/plots/linearity.png $(CORNERS:%=build/histogram/%.csv) || status=1; \
+	exit $$status
 
 # doc/plots/CELL_layout.png: the drawn blocks as built
 layout-plots: $(DRAWN:%=doc/plots/%_layout.png)

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -118,7 +119,11 @@ def run_model(parameter_path, codes_path, *arguments):
 def linearity(directory, header, netlist):
     parameter_path = parameters(directory, header, netlist)
     codes = os.path.join(directory, "codes.txt")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     run_model(parameter_path, codes)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"model_cpu_s = {seconds:.2f}")
     result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "histogram.py"), codes,
                              "--csv", os.path.join(directory, "linearity.csv")],
                             capture_output=True, text=True, timeout=300)

@@ -1,0 +1,87 @@
+"""Known answers of the real-number model under the controller (Verilator image)."""
+
+import math
+import os
+import subprocess
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+MODEL = os.path.join(ROOT, "build", "model", "ft_histogram")
+LSB = 1.0 / 256
+
+
+def convert(tmp_path, vin, parameters=None):
+    if not os.access(MODEL, os.X_OK):
+        pytest.fail(f"no model image {MODEL}: run make model")
+    codes = tmp_path / "codes.txt"
+    command = [MODEL, f"+codes={codes}", "+samples=1", "+amplitude=0", f"+middle={vin!r}"]
+    if parameters is not None:
+        path = tmp_path / "parameters.txt"
+        path.write_text(parameters)
+        command.append(f"+parameters={path}")
+    result = subprocess.run(command, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return int(codes.read_text().split()[0])
+
+
+def ideal(vin):
+    return min(255, max(0, math.ceil(256 * vin - 0.5)))
+
+
+@pytest.mark.parametrize("lsb", [0.1, 0.49, 0.51, 1.3, 77.6, 128.2, 200.9, 254.4, 254.6, 256.5])
+def test_ideal_core_gives_ideal_code(tmp_path, lsb):
+    assert convert(tmp_path, lsb * LSB) == ideal(lsb * LSB)
+
+
+@pytest.mark.parametrize("shift", [2, -2])
+def test_injected_step_shifts_code_by_its_input_equivalent(tmp_path, shift):
+    # 0.2 * 2 LSB per cycle is an input offset of 2 LSB, with its sign
+    parameters = f"injection0 {0.2 * shift * LSB!r}\n"
+    assert convert(tmp_path, 128.2 * LSB, parameters) == 128 + shift
+
+
+def test_capacitor_ratio_leaves_codes(tmp_path):
+    parameters = "gain 0.4\nhalf_gain 0.2\n"
+    for lsb in (3.3, 128.7, 250.2):
+        assert convert(tmp_path, lsb * LSB, parameters) == ideal(lsb * LSB)
+
+
+def test_half_step_sets_first_transition(tmp_path):
+    # without the half step the transitions move up by half an LSB
+    assert convert(tmp_path, 128.25 * LSB) == 128
+    assert convert(tmp_path, 128.25 * LSB, "half_gain 0\n") == 129
+
+
+def test_low_gain_ota_loses_code(tmp_path):
+    # An OTA gain of 5 leaks a share of the integrator every cycle, which pulls codes
+    # towards mid-scale, where the integrator averages near vcm.
+    lines = [f"curve {-0.5 + index * 0.025!r} {(0.5 - index * 0.025) / 5!r}" for index in range(41)]
+    curve = "\n".join(lines) + "\n"
+    assert convert(tmp_path, 240.3 * LSB, curve) <= 238
+    assert convert(tmp_path, 15.3 * LSB, curve) >= 17
+    assert convert(tmp_path, 128.2 * LSB, curve) == 128
+
+
+def test_unknown_parameter_fails(tmp_path):
+    path = tmp_path / "parameters.txt"
+    path.write_text("gian 0.2\n")
+    result = subprocess.run([MODEL, f"+parameters={path}", f"+codes={tmp_path / 'c.txt'}",
+                             "+samples=1"], capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "unknown parameter" in result.stdout + result.stderr
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    result = subprocess.run([MODEL, f"+parameters={tmp_path / 'none.txt'}",
+                             f"+codes={tmp_path / 'c.txt'}", "+samples=1"],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+
+
+def test_garbled_curve_fails(tmp_path):
+    path = tmp_path / "parameters.txt"
+    path.write_text("curve 0.1 x\n")
+    result = subprocess.run([MODEL, f"+parameters={path}", f"+codes={tmp_path / 'c.txt'}",
+                             "+samples=1"], capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
