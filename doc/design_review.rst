@@ -5,8 +5,7 @@ The plan was reviewed before design work by reading and arithmetic only. Each fi
 has the failing case, its severity, the fix taken or the reason for none, and the run or test
 that covers it. A later review of the plan added cases R1 to R4, a review of the landed first
 cut added V1 to V4, and a review of the layout, model and CI plan added P1 to P5. Figures named
-in the last column come from the runs listed in the README. Where a covering run is not built yet, the row
-says so and the item stands in ``signoff/pending``.
+in the last column come from the runs listed in the README.
 
 .. list-table::
    :header-rows: 1
@@ -68,7 +67,10 @@ says so and the item stands in ``signoff/pending``.
      - T-switch with its middle node on vcm. The transfer bench measures the steps at the levels
        where a conversion near each end holds the integrator.
      - ``refswitch`` bench (summing-node leakage at ff_hot), rows offset_error and gain_error
-       at ff_hot. The model's leak parameters are not built yet.
+       at ff_hot. The model takes the OTA's input error against its output from a DC sweep at
+       each corner, so its leak follows vout - vcm with the OTA's own sign dependence, and the
+       front-end steps that set its injection include the switch leakage at the levels they
+       visit (rows dnl, inl and model_agreement at every corner).
    * - L5
      - medium
      - With avdd at 1.98 V and dvdd at 1.62 V, a 1.62 V logic high on an avdd gate leaves its
@@ -98,8 +100,9 @@ says so and the item stands in ``signoff/pending``.
      - CI time of the checks and faults exceeds 30 minutes on 8 cores with a fault on a
        30-sample row.
      - Conversion runs under 7 CPU minutes and transfer samples under 20 CPU seconds (V4),
-       faults on the stability row and on LVS only.
-     - ``make simcost`` and the CI wall and CPU time in the README.
+       faults on the stability, linearity and logic rows and on LVS only.
+     - ``make simcost`` and the wall and CPU time that ``.ci/run`` prints. The histogram runs
+       in Verilator, 11 CPU seconds at each corner (``make histogram``).
    * - R1
      - medium
      - A controller that changes first on the falling edge races the phase generator's first
@@ -178,20 +181,28 @@ says so and the item stands in ``signoff/pending``.
      - At 10 CPU minutes a conversion and 30 s a transfer sample, CI comes to about 159 CPU
        minutes, and the locked row order leaves long runs at the tail.
      - The cost reductions of V4. The configurations and the tests run side by side in
-       ``.ci/run`` once the build is done.
-     - ``make simcost`` and the fresh-clone CI run in the README. The agreement run is not
-       built yet.
+       ``.ci/run`` once the build is done. The agreement bench reuses the conversion deck, which
+       starts in power-down and stops 1 us after the first drdy (5 CPU minutes at tt).
+     - ``make simcost``, and the wall and CPU time that ``.ci/run`` prints. With every row built
+       the benches add up to about 85 CPU minutes, an estimate from the cost of each bench.
    * - P3
      - medium
      - Once a block is drawn, a planted slip in its schematic alone reaches no simulation.
-     - fault ota_zero_lost patches ft_ota, which stays schematic, and fault cs_top_on_sum
-       patches the layout script of ft_caparray.
-     - Both faults in CI. The model-moving fault is not built yet.
+     - fault ota_zero_lost patches ft_ota, fault s1e_late patches ft_phases, both schematic,
+       and fault cs_top_on_sum patches the layout script of ft_caparray. No single slip in the
+       OTA or its bias found in ``signoff sim`` runs moved the model's INL past 0.8 LSB (design
+       note "Finding a fault that moves the model"), so the model-moving fault breaks
+       bottom-plate sampling instead.
+     - Faults in CI: s1e_late moves the fitted injection against vin and gives INL 2.2 LSB at
+       tt (row inl).
    * - P4
      - medium
      - A histogram sine of 128 LSB misses code 255 when offset and gain sit at their limits.
-     - Amplitude of at least 131 LSB with coherent sampling.
-     - Not built yet: the linearity bench comes with the model.
+     - Amplitude of 512 mV (131 LSB) around 0.5 V, 1009 periods over 108816 samples, each value
+       held from the start of its conversion's cycle 0.
+     - Rows dnl, missing_codes and inl at every corner. ``tests/test_histogram.py``: offset and
+       gain of 2 LSB together still hit codes 0 and 255, a record without hits at either end
+       fails, and the resolution of 0.100 LSB at 128 LSB and 0.008 LSB for the coherent record.
    * - P5
      - medium
      - A crossing that misses a row cannot be kept with ``at`` when it is a resistor and

@@ -1,0 +1,45 @@
+Finding a fault that moves the model
+====================================
+
+The model-moving fault was first sought in the OTA and its bias, where a gain that falls
+below about 46 dB was expected to push INL past 1 LSB. Each slip below was run as the OTA's
+DC sweep at tt (some also at ss_cold) through ``model/ota_curve.spice``, and the model then
+converted the 108816-sample histogram record with the tt parameters and that curve:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slip
+     - OTA gain near vcm
+     - INL (LSB)
+   * - none
+     - 74 dB
+     - 0.009
+   * - NMOS and PMOS cascode gates tied to the rails (no cascodes)
+     - 54 dB
+     - 0.029
+   * - vbpc triode device of ft_bias at L = 0.15 um instead of 1.5 um
+     - 36 dB
+     - 0.22
+   * - the same device at W = 100 um, L = 0.15 um
+     - 25 dB
+     - 0.74
+   * - PMOS cascode gates on vbn, or on vbp
+     - 62 dB
+     - 0.014
+
+Cause
+  In a first-order incremental loop a leak that is linear in vout - vcm moves the gain, not
+  the linearity, because the integrator's mean level follows vin linearly. With the model's
+  charge balance INL reaches 1 LSB only near 23 dB of OTA gain (a pure gain of 15 gave 1.03
+  LSB), or when the OTA output clips inside the integrator's 0.70 to 1.10 V range. The long
+  devices of ft_ota keep 54 dB even without its cascodes, and no single bias slip tried
+  clipped the output inside that range.
+
+Fix
+  The planted fault ``s1e_late`` breaks bottom-plate sampling instead: the NAND that ends s1e
+  takes phi1 on both inputs in place of a1, so Cs's output plate opens with the input switch
+  and the bootstrapped switch's channel charge lands on Cs with a share that follows vin. The
+  model's fit sees it as injection against vin (curvature 6.9 mV/V^2 in place of 0.02 mV/V^2
+  at tt), and ``signoff sim signoff/fluxtally.toml linearity --corner tt`` on a patched copy
+  gave INL 2.2 LSB and DNL 0.036 LSB, so row inl fails.
