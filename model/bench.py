@@ -19,7 +19,9 @@ MODEL = os.path.join(ROOT, "build", "model", "ft_histogram")
 COSIM = os.path.join(ROOT, "build", "cosim", "ft_controller")
 CELLS = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.ref", "sky130_fd_sc_hd",
                      "spice", "sky130_fd_sc_hd.spice")
-SPICEINIT = "set num_threads=1\nset xtrtol=7\n"
+# the settings of signoff's own deck runs, and the configuration's init lines
+SPICEINIT = ("set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+             "set num_threads=1\nset xtrtol=7\n")
 
 
 class BenchError(RuntimeError):

@@ -88,14 +88,34 @@ ss_cold 1.62 V and -40 C, ff_hot 1.98 V and 125 C.
 | phase_width (own row) | at least 110 ns | 111.1 ns | ss_cold | schematic + drawn loads | met |
 | phase_decode (own row) | 0 errors | 0 | every corner | schematic + drawn loads | met |
 | bootstrap_stress (own row, design review O2) | at most 1.98 V | 2.037 V | ff_hot, vin = 1.0 V | extracted | missed by 57 mV, pending |
-| dnl, missing_codes, inl, inl_stretch, model_agreement | | | | | not built yet: the real-number model comes later |
-| logic_bench, logic_reset, flow_routing, flow_setup, flow_hold | | | | | not built yet: the controller bench and flow come later |
+
+The rows of the real-number model and of the controller were run one bench at a time with
+`signoff sim signoff/fluxtally.toml BENCH --corner CORNER` at commit MODEL_COMMIT, at each
+corner that the row names. The model's figures use parameters fitted in the same run to that
+corner's block runs (schematic, with the three drawn blocks extracted).
+
+| Row | Limit | Worst | Where | View | Status |
+|---|---|---|---|---|---|
+| dnl: largest DNL of the 108816-sample histogram | at most 0.5 LSB | DNL_WORST | every corner | model | met |
+| missing_codes: codes 1 to 254 without a hit | none | 0 | every corner | model | met |
+| inl: largest INL, end-point fit | at most 1 LSB | INL_WORST | INL_CORNER | model | met |
+| inl_stretch | at most 0.5 LSB | INL_WORST | INL_CORNER | model | met (stretch) |
+| model_agreement: model code minus transistor code at 500 mV | within +/-1 LSB | AGR_WORST | every corner | model and schematic + drawn | met |
+| logic_bench: failed checks of the controller bench | 0 | LOGIC_FAIL | Icarus | RTL with the model | met |
+| logic_reset: unknown outputs after reset | 0 | LOGIC_UNKNOWN | Icarus | RTL | met |
+| flow_routing: detailed-route violations | 0 | FLOW_VIOLATIONS | OpenROAD, sky130_fd_sc_hd | routed controller | met |
+| flow_setup: worst setup slack, 5% derate | at least 0 ns | SETUP_SLACK | ss_n40C_1v60 | routed controller | met |
+| flow_hold: worst hold slack, 5% derate | at least 0 ns | HOLD_SLACK | ff_100C_1v95 | routed controller | met |
+| first_timing (own row, design review R1): first at ft_phases before phi1 rises | at least 0 ns | FIRST_MARGIN | ff_hot | schematic + drawn, routed controller | met |
 
 The drawn blocks pass KLayout's DRC deck and Magic's full rules with no error, and LVS matches
 all three (ft_bootstrap 11 devices, ft_refswitch 20, ft_caparray 35; areas 496, 565 and
 1710 um2). Both planted faults are caught: ota_zero_lost (C1 of the OTA wired straight to its
 output) fails the stability row, and cs_top_on_sum (a Cs top plate strapped to the summing node
-in the layout script) fails LVS. The main configuration ends SIGNOFF OPEN, because what fails
+in the layout script) fails LVS, s1e_late (the output-plate switch of Cs opening with the
+input switch, which loses bottom-plate sampling) fails row inl with 2.2 LSB at tt, and
+drdy_after_cut (power-down forgetting a pending completion) fails row logic_bench. The main
+configuration ends SIGNOFF OPEN, because what fails
 stands in `signoff/pending` with its reason. The front-end configuration ends SIGNOFF PASS.
 The crossings of the specification's ranges are recorded in `doc/crossings.rst`.
 
@@ -133,6 +153,14 @@ A whole-circuit conversion takes 5.0 CPU minutes at most and a transfer sample 1
 within the 7 minutes and 20 seconds of the CI budget. Before this work the same runs took 27
 to 31 and about 60 (design note "Simulation time over the CI budget").
 
+The benches of the model and the controller were timed in their `signoff sim` runs at tt. The
+linearity bench takes about 35 CPU seconds a corner (18 s for the front-end steps, 0.5 s for
+the OTA sweep, 11 to 14 s for the Verilator model), and the agreement bench about 5 CPU
+minutes a corner, almost all of it the transistor conversion (294 s of analysis at tt). The
+logic bench takes 2 s in Icarus, the flow bench about 2 CPU minutes, and the first_timing
+bench about 2 CPU minutes a corner, because each routes the controller again. Together they
+add about 30 CPU minutes to `.ci/run`, faults included.
+
 ### What the conversion waveforms show
 
 The conversion bench writes the phases, the bootstrapped gate, the integrator output and the
@@ -154,16 +182,19 @@ for 500 mV, schematic with the drawn blocks extracted:
   samples cmp, cmp is below 20 % or above 80 % of dvdd; none is undecided.
 
 `doc/plots/conversion_tt.png` shows the first two cycles of the conversion and the whole
-integrator trace at tt, 500 mV (`make plots`). It was drawn at commit 49a94d1 from the
-schematic before the front end was drawn, and has not been redrawn.
+integrator trace at tt, 500 mV, and `doc/plots/wakeup_ss_cold.png` the bias and OTA waking at
+ss_cold (`make plots`, at commit PLOTS_COMMIT, schematic with the drawn blocks extracted).
 `doc/plots/ft_bootstrap_layout.png`, `ft_refswitch_layout.png` and `ft_caparray_layout.png`
 show the drawn blocks (`make layout-plots`, from the GDS that `make layout` writes).
 
 ## Using it
 
 You need the tools of this machine's `chip` image on PATH: xschem, ngspice with d_cosim and
-Icarus Verilog (ivlng), iverilog and vvp, Magic, KLayout, flock, python3, and `signoff`, the
-project's sign-off command. The kit is read from `$PDK_ROOT` (sky130A).
+Icarus Verilog (ivlng), iverilog and vvp, Verilator, Magic, KLayout, OpenROAD with Yosys and
+OpenSTA and the OpenROAD flow scripts at `$FLOW_HOME`, flock, python3 with numpy and
+matplotlib, and `signoff`, the project's sign-off command. The kit is read from `$PDK_ROOT`
+(sky130A). The model runs in Verilator for the histogram (11 CPU seconds for 108816
+conversions) and in Icarus for the controller's logic bench.
 
 Run one conversion of the whole circuit at the typical corner (builds the netlists, the
 layouts and the controller first):
@@ -185,9 +216,13 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 source, runs both sign-off configurations and the tests side by side, and prints its wall and
 CPU time.
 
+`make histogram` runs the model's histogram test at every corner, records the figures with
+the commit in `doc/histogram.rst`, also when a corner fails, and draws
+`doc/plots/linearity.png`. The datasheet, `doc/datasheet.rst`, includes both.
+
 `make layout` writes the GDS of the drawn blocks into `build/layout/` from the Magic scripts,
-and `make layout-plots` draws them. `make simcost` and `make crossings` are recorded runs
-outside CI.
+and `make layout-plots` draws them. `make simcost`, `make crossings`, `make histogram` and
+`make plots` are recorded runs outside CI.
 
 ## Layout of the repository
 
@@ -197,8 +232,10 @@ outside CI.
 | `layout/` | Magic Tcl scripts of ft_bootstrap, ft_refswitch and ft_caparray, and the PNG drawer |
 | `spice/` | `ft_core` and `fluxtally`, hand-written SPICE |
 | `rtl/` | `ft_controller` and its d_cosim wrapper |
-| `benches/` | ngspice testbenches, the front-end fixture, the controller's logic testbench and its runner, and the measurement code their post scripts use |
-| `tests/` | pytest tests of the measurement code and the logic bench runner, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `model/` | the real-number model `ft_model`, its code-record testbench, its block decks, the parameter fit and the linearity and agreement benches |
+| `flow/` | the controller's OpenROAD flow configuration, constraints and script |
+| `benches/` | ngspice testbenches, the front-end fixture, the controller's logic testbench and its runner, the first_timing bench, the histogram analysis, and the measurement code their post scripts use |
+| `tests/` | pytest tests of the measurement, fit, histogram, flow and runner code and of the model, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing runs |
-| `doc/` | design review table, crossing results, notes on design failures, and `plots/` |
+| `doc/` | datasheet, histogram record, design review table, crossing results, notes on design failures, and `plots/` |
