@@ -27,6 +27,10 @@ rpd pd_source pd_n 1k
 xdut avdd 0 inp vcm clk pd_n dec ft_comparator
 xload dec 0 0 avdd avdd dec_load sky130_fd_sc_hd__buf_2
 
+* The node tolerance is held at 1e-5, which is 9 uV at the 0.9 V inputs. With the default of
+* 1e-3 the regeneration is taken in steps of about 50 ps, and their error outweighs a 1 mV input.
+.option reltol=1e-5
+
 .control
 set num_threads=1
 save v(clk) v(dec) v(inp) v(avdd)

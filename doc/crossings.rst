@@ -7,7 +7,10 @@ specification's ranges allow. They run once, outside CI, as ``make crossings``, 
 ``signoff run crossings/crossings.toml``. Every figure on this page comes from that run at
 commit 1feff15, on the schematics of ft_bias, ft_ota, ft_comparator and ft_phases with the
 drawn ft_bootstrap, ft_refswitch and ft_caparray extracted. The transfer bench runs without
-mismatch here, so its offset and gain are the nominal ones.
+mismatch here, so its offset and gain are the nominal ones. The two comparator rows are the
+exception. They come from a later ``signoff sim crossings/crossings.toml comparator`` run, made
+after the comparator bench was given its own tolerance (design note "Comparator decisions at
+1 mV").
 
 .. list-table::
    :header-rows: 1
@@ -86,14 +89,14 @@ Results
      - missed, as at ff_hot; pending as fluxtally:spec:bootstrap_stress
    * - comparator_decision (comparator)
      - 0 wrong decisions at 1 mV
-     - 4 of 4
-     - ff_hot_highrc, right at the other five crossings
-     - missed, pending as comparator_1mv
+     - 0
+     - every crossing
+     - met
    * - comparator_time (comparator)
      - at most 3 ns
-     - 1.27 ns where the decisions were right
-     - ss_cold_lowrc
-     - not judged, because the run at ff_hot_highrc gave no decision edge
+     - 1.418 ns
+     - ss_cold_lowrc, also 1.416 ns at ss_cold_1v62
+     - met
    * - phase_gap (phases)
      - at least 3 ns
      - 3.32 ns
@@ -145,7 +148,9 @@ Misses and what was done
 - The bootstrap stress exceeds the highest supply at ff_cold_1v98 and ff_hot_highrc as it
   does at ff_hot. The row is pending with its figures (design note "Bootstrap terminal stress
   at the turn-off edge").
-- The comparator repeats its previous decision at 1 mV at ff_hot_highrc, as it does at tt and
-  ff_hot. It is listed as comparator_1mv (design note "Comparator decisions at 1 mV").
+- In the run at commit 1feff15 every comparator decision at 1 mV was wrong at ff_hot_highrc, as
+  at tt and ff_hot. The cause was the simulator's default tolerance, about 0.9 mV at the
+  inputs. With the bench at reltol = 1e-5 every decision is right at every crossing (design
+  note "Comparator decisions at 1 mV").
 - With avdd at 1.98 V and dvdd at 1.62 V in power-down (design review L5) the avdd current is
   6.22 nA, the same as with both supplies at 1.98 V, so no receiving gate is left half on.

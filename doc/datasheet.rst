@@ -370,5 +370,3 @@ Known limitations
 - The bootstrapped switch's largest terminal voltage reaches 2.037 V at ff_hot with vin = 1.0 V,
   57 mV over the highest supply, for a few nanoseconds while its gate rings below avss at
   turn-off. It stays pending in ``signoff/pending`` after three recorded attempts.
-- The comparator can repeat its previous decision for inputs within 1 mV of vcm at tt and
-  ff_hot. In this loop that moves the code by under 0.01 LSB, and no limit depends on it.
