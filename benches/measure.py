@@ -38,6 +38,23 @@ def require(figures, *names):
     return values
 
 
+def wake_samples(text):
+    """The wake-up bench's 'wake_sample' lines as lists of five numbers, at least three of them."""
+    samples = []
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:1] == ["wake_sample"]:
+            if len(fields) != 6:
+                raise MeasureError(f"garbled sample line: {line!r}")
+            try:
+                samples.append([float(field) for field in fields[1:]])
+            except ValueError as error:
+                raise MeasureError(f"garbled sample line: {line!r}") from error
+    if len(samples) < 3:
+        raise MeasureError(f"only {len(samples)} wake-up samples")
+    return samples
+
+
 def logic_level(voltage, supply):
     """Read one logic output, failing when it sits between the 20% and 80% levels."""
     if voltage < 0.2 * supply:

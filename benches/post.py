@@ -13,6 +13,7 @@ from measure import (  # noqa: E402
     require,
     settle_index,
     transition_errors,
+    wake_samples,
     wakeup_time,
 )
 from waveforms import figures as waveform_figures, read_raw  # noqa: E402
@@ -32,18 +33,7 @@ def wakeup(figures, text):
     t_enable, first_start, second_start = require(figures, "t_en_us", "t_start1_us", "t_start2_us")
     final_out, final_bias, final_vbp, final_vbn = require(
         figures, "final_out_v", "final_ibias_ua", "final_vbp_v", "final_vbn_v")
-    samples = []
-    for line in text.splitlines():
-        fields = line.split()
-        if fields[:1] == ["wake_sample"]:
-            if len(fields) != 6:
-                raise MeasureError(f"garbled sample line: {line!r}")
-            try:
-                samples.append([float(field) for field in fields[1:]])
-            except ValueError as error:
-                raise MeasureError(f"garbled sample line: {line!r}") from error
-    if len(samples) < 3:
-        raise MeasureError(f"only {len(samples)} wake-up samples")
+    samples = wake_samples(text)
     # a sample after cycle 0 of the first conversion has seen an integration step
     late = [sample[0] for sample in samples if sample[0] >= first_start + 0.25]
     if late:

@@ -11,20 +11,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from measure import MeasureError, read_figures, require  # noqa: E402
-
-
-def samples(text):
-    rows = []
-    for line in text.splitlines():
-        fields = line.split()
-        if fields[:1] == ["wake_sample"]:
-            if len(fields) != 6:
-                raise MeasureError(f"garbled sample line: {line!r}")
-            rows.append([float(field) for field in fields[1:]])
-    if len(rows) < 3:
-        raise MeasureError(f"only {len(rows)} wake-up samples")
-    return rows
+from measure import MeasureError, read_figures, require, wake_samples  # noqa: E402
 
 
 def plot(text, path):
@@ -32,7 +19,7 @@ def plot(text, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    rows = samples(text)
+    rows = wake_samples(text)
     t_enable, t_start = require(read_figures(text), "t_en_us", "t_start1_us")
     times = [row[0] - t_enable for row in rows]
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)

@@ -63,25 +63,23 @@ def test_low_gain_ota_loses_code(tmp_path):
     assert convert(tmp_path, 128.2 * LSB, curve) == 128
 
 
-def test_unknown_parameter_fails(tmp_path):
+def run_with_parameters(tmp_path, text):
     path = tmp_path / "parameters.txt"
-    path.write_text("gian 0.2\n")
-    result = subprocess.run([MODEL, f"+parameters={path}", f"+codes={tmp_path / 'c.txt'}",
-                             "+samples=1"], capture_output=True, text=True, timeout=60)
+    if text is not None:
+        path.write_text(text)
+    return subprocess.run([MODEL, f"+parameters={path}", f"+codes={tmp_path / 'c.txt'}",
+                           "+samples=1"], capture_output=True, text=True, timeout=60)
+
+
+def test_unknown_parameter_fails(tmp_path):
+    result = run_with_parameters(tmp_path, "gian 0.2\n")
     assert result.returncode != 0
     assert "unknown parameter" in result.stdout + result.stderr
 
 
 def test_missing_parameter_file_fails(tmp_path):
-    result = subprocess.run([MODEL, f"+parameters={tmp_path / 'none.txt'}",
-                             f"+codes={tmp_path / 'c.txt'}", "+samples=1"],
-                            capture_output=True, text=True, timeout=60)
-    assert result.returncode != 0
+    assert run_with_parameters(tmp_path, None).returncode != 0
 
 
 def test_garbled_curve_fails(tmp_path):
-    path = tmp_path / "parameters.txt"
-    path.write_text("curve 0.1 x\n")
-    result = subprocess.run([MODEL, f"+parameters={path}", f"+codes={tmp_path / 'c.txt'}",
-                             "+samples=1"], capture_output=True, text=True, timeout=60)
-    assert result.returncode != 0
+    assert run_with_parameters(tmp_path, "curve 0.1 x\n").returncode != 0
