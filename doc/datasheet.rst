@@ -153,16 +153,16 @@ Run column names the run that made the figure (see `Runs`_).
      - A
    * - Offset error, 30 mismatch samples
      - +/-2 LSB
-     - -1.48 LSB
-     - ff_hot
+     - -1.29 LSB
+     - tt
      - schematic + drawn
-     - A
+     - G
    * - Gain error, 30 mismatch samples
      - +/-2 LSB
-     - +0.24 LSB
-     - ff_hot
+     - +0.08 LSB
+     - tt
      - schematic + drawn
-     - A
+     - G
    * - DNL
      - 0.5 LSB
      - 0.007 LSB
@@ -171,7 +171,7 @@ Run column names the run that made the figure (see `Runs`_).
      - C
    * - INL, end-point fit
      - 1 LSB (0.5 LSB stretch)
-     - 0.020 LSB
+     - 0.030 LSB
      - ff_hot
      - model
      - C
@@ -183,7 +183,7 @@ Run column names the run that made the figure (see `Runs`_).
      - C
    * - Model code minus transistor code at 500 mV
      - +/-1 LSB
-     - AGREEMENT_WORST
+     - 0 LSB (128 against 128)
      - every corner
      - model and schematic + drawn
      - D
@@ -219,8 +219,8 @@ Run column names the run that made the figure (see `Runs`_).
      - A
    * - Input-referred noise of one conversion (estimate)
      -
-     - NOISE_WORST
-     - NOISE_CORNER
+     - 31 uV rms (0.008 LSB)
+     - ff_hot
      - schematic
      - E
    * - Controller: failed checks and unknown outputs
@@ -282,9 +282,9 @@ Timing
    * - en rises
      - t = 0
    * - enable synchronised, bias and OTA start to wake (first high)
-     - 2 clock cycles
-   * - first conversion starts (cycle 0)
-     - 22 clock cycles (5.5 us); the bias and OTA settle within 5.40 us at ss_cold
+     - within 2 clock cycles
+   * - first conversion starts (cycle 0), with the bias and OTA settled
+     - 20 clock cycles later (5.40 us from en in the wake-up run at ss_cold)
    * - the 256th decision is sampled, code loads and drdy rises
      - falling clock edge of cycle 0 of the next conversion
    * - drdy falls
@@ -356,13 +356,16 @@ C
   ``make histogram``, recorded in the table above with its commit.
 D
   ``signoff sim signoff/fluxtally.toml agreement --corner CORNER`` for each corner at commit
-  AGREEMENT_COMMIT.
+  ed17f4e.
 E
   ``signoff sim signoff/fluxtally.toml noise --corner CORNER`` for each corner at commit
-  NOISE_COMMIT.
+  5a593fa.
 F
   ``signoff sim signoff/fluxtally.toml logic``, ``flow`` and ``first_timing`` (each corner) at
-  commit FLOW_COMMIT.
+  commit 5a593fa.
+G
+  ``signoff sim signoff/fluxtally.toml transfer --corner CORNER`` for each corner, 30 mismatch
+  samples each, at commit ed17f4e, with the transfer bench at reltol 1e-4.
 
 Known limitations
 -----------------

@@ -61,7 +61,8 @@ channel by the time drdy rises.
 ## Results
 
 Every figure below comes from `signoff run signoff/fluxtally.toml` and
-`signoff run signoff/ft_frontend.toml` at commit 1feff15. ft_bootstrap, ft_refswitch and
+`signoff run signoff/ft_frontend.toml` at commit 1feff15, except where a row names its own
+run. ft_bootstrap, ft_refswitch and
 ft_caparray are drawn in Magic (`layout/`) and simulated from their extracted netlists
 (capacitance only). ft_bias, ft_ota, ft_comparator and ft_phases are the xschem netlists with
 their estimated wire loads, the sky130_fd_sc_hd cells are transistors, and the controller runs
@@ -78,8 +79,8 @@ ss_cold 1.62 V and -40 C, ff_hot 1.98 V and 125 C.
 | wakeup: en to the first conversion that starts with the bias and OTA settled | at most 10 us | 5.40 us | ss_cold | schematic + drawn | met |
 | powerdown_current: avdd current in power-down, clock running | at most 1 uA | 6.2 nA | ff_hot | schematic + drawn | met |
 | settling (ft_frontend): sampled input error 100 ns into phase 1 | at most 1 mV | 0.075 mV | ff_hot, 0 V | extracted, fixture schematic | met |
-| offset_error: 30 mismatch samples a corner | within +/-2 LSB | -1.48 LSB | ff_hot, sample 17 | schematic + drawn | met |
-| gain_error: 30 mismatch samples a corner | within +/-2 LSB | +0.24 LSB | ff_hot, sample 13 | schematic + drawn | met |
+| offset_error: 30 mismatch samples a corner (transfer bench at reltol 1e-4, run at commit ed17f4e) | within +/-2 LSB | -1.29 LSB | tt, sample 17 | schematic + drawn | met |
+| gain_error: 30 mismatch samples a corner (as offset_error) | within +/-2 LSB | +0.08 LSB | tt, sample 12 | schematic + drawn | met |
 | stability: OTA phase margin, hold, integrate and reset | at least 60 deg | 77.1 deg (reset) | ff_hot | schematic + drawn | met |
 | refswitch_on_resistance (own row, design review O1) | at most 100 kOhm | 60.8 kOhm | ss_cold | extracted | met |
 | refswitch_leakage (own row, design review L4) | at most 0.4 nA | 0.056 nA | ff_hot | extracted | met |
@@ -90,23 +91,25 @@ ss_cold 1.62 V and -40 C, ff_hot 1.98 V and 125 C.
 | bootstrap_stress (own row, design review O2) | at most 1.98 V | 2.037 V | ff_hot, vin = 1.0 V | extracted | missed by 57 mV, pending |
 
 The rows of the real-number model and of the controller were run one bench at a time with
-`signoff sim signoff/fluxtally.toml BENCH --corner CORNER` at commit MODEL_COMMIT, at each
-corner that the row names. The model's figures use parameters fitted in the same run to that
+`signoff sim signoff/fluxtally.toml BENCH --corner CORNER`, at each corner that the row
+names: the agreement bench at commit ed17f4e, and the logic, flow and first_timing benches at
+commit 5a593fa. The linearity rows are those of `make histogram`, recorded with their commit
+in `doc/histogram.rst`. The model's figures use parameters fitted in the same run to that
 corner's block runs (schematic, with the three drawn blocks extracted).
 
 | Row | Limit | Worst | Where | View | Status |
 |---|---|---|---|---|---|
-| dnl: largest DNL of the 108816-sample histogram | at most 0.5 LSB | DNL_WORST | every corner | model | met |
+| dnl: largest DNL of the 108816-sample histogram | at most 0.5 LSB | 0.007 LSB | every corner | model | met |
 | missing_codes: codes 1 to 254 without a hit | none | 0 | every corner | model | met |
-| inl: largest INL, end-point fit | at most 1 LSB | INL_WORST | INL_CORNER | model | met |
-| inl_stretch | at most 0.5 LSB | INL_WORST | INL_CORNER | model | met (stretch) |
-| model_agreement: model code minus transistor code at 500 mV | within +/-1 LSB | AGR_WORST | every corner | model and schematic + drawn | met |
-| logic_bench: failed checks of the controller bench | 0 | LOGIC_FAIL | Icarus | RTL with the model | met |
-| logic_reset: unknown outputs after reset | 0 | LOGIC_UNKNOWN | Icarus | RTL | met |
-| flow_routing: detailed-route violations | 0 | FLOW_VIOLATIONS | OpenROAD, sky130_fd_sc_hd | routed controller | met |
-| flow_setup: worst setup slack, 5% derate | at least 0 ns | SETUP_SLACK | ss_n40C_1v60 | routed controller | met |
-| flow_hold: worst hold slack, 5% derate | at least 0 ns | HOLD_SLACK | ff_100C_1v95 | routed controller | met |
-| first_timing (own row, design review R1): first at ft_phases before phi1 rises | at least 0 ns | FIRST_MARGIN | ff_hot | schematic + drawn, routed controller | met |
+| inl: largest INL, end-point fit | at most 1 LSB | 0.030 LSB | ff_hot | model | met |
+| inl_stretch | at most 0.5 LSB | 0.030 LSB | ff_hot | model | met (stretch) |
+| model_agreement: model code minus transistor code at 500 mV | within +/-1 LSB | 0 LSB (128 against 128) | every corner | model and schematic + drawn | met |
+| logic_bench: failed checks of the controller bench | 0 | 0 | Icarus | RTL with the model | met |
+| logic_reset: unknown outputs after reset | 0 | 0 | Icarus | RTL | met |
+| flow_routing: detailed-route violations | 0 | 0 | OpenROAD, sky130_fd_sc_hd | routed controller | met |
+| flow_setup: worst setup slack, 5% derate | at least 0 ns | 70.5 ns | ss_n40C_1v60 | routed controller | met |
+| flow_hold: worst hold slack, 5% derate | at least 0 ns | 0.24 ns | ff_100C_1v95 | routed controller | met |
+| first_timing (own row, design review R1): first at ft_phases before phi1 rises | at least 0 ns | 6.48 ns | ff_hot | schematic + drawn, routed controller | met |
 
 The drawn blocks pass KLayout's DRC deck and Magic's full rules with no error, and LVS matches
 all three (ft_bootstrap 11 devices, ft_refswitch 20, ft_caparray 35; areas 496, 565 and
@@ -183,7 +186,7 @@ for 500 mV, schematic with the drawn blocks extracted:
 
 `doc/plots/conversion_tt.png` shows the first two cycles of the conversion and the whole
 integrator trace at tt, 500 mV, and `doc/plots/wakeup_ss_cold.png` the bias and OTA waking at
-ss_cold (`make plots`, at commit PLOTS_COMMIT, schematic with the drawn blocks extracted).
+ss_cold (`make plots`, at commit c334457, schematic with the drawn blocks extracted).
 `doc/plots/ft_bootstrap_layout.png`, `ft_refswitch_layout.png` and `ft_caparray_layout.png`
 show the drawn blocks (`make layout-plots`, from the GDS that `make layout` writes).
 
