@@ -102,7 +102,7 @@ in the last column come from the runs listed in the README.
      - Conversion runs under 7 CPU minutes and transfer samples under 20 CPU seconds (V4),
        faults on the stability, linearity and logic rows and on LVS only.
      - ``make simcost`` and the wall and CPU time that ``.ci/run`` prints. The histogram runs
-       in Verilator, 11 CPU seconds at each corner (``make histogram``).
+       in Verilator, 11 to 17 CPU seconds at each corner (``make histogram``).
    * - R1
      - medium
      - A controller that changes first on the falling edge races the phase generator's first

@@ -158,7 +158,7 @@ to 31 and about 60 (design note "Simulation time over the CI budget").
 
 The benches of the model and the controller were timed in their `signoff sim` runs at tt. The
 linearity bench takes about 35 CPU seconds a corner (18 s for the front-end steps, 0.5 s for
-the OTA sweep, 11 to 14 s for the Verilator model), and the agreement bench about 5 CPU
+the OTA sweep, 11 to 17 s for the Verilator model), and the agreement bench about 5 CPU
 minutes a corner, almost all of it the transistor conversion (294 s of analysis at tt). The
 logic bench takes 2 s in Icarus, the flow bench about 2 CPU minutes, and the first_timing
 bench about 2 CPU minutes a corner, because each routes the controller again. Together they
@@ -196,7 +196,7 @@ You need the tools of this machine's `chip` image on PATH: xschem, ngspice with 
 Icarus Verilog (ivlng), iverilog and vvp, Verilator, Magic, KLayout, OpenROAD with Yosys and
 OpenSTA and the OpenROAD flow scripts at `$FLOW_HOME`, flock, python3 with numpy and
 matplotlib, and `signoff`, the project's sign-off command. The kit is read from `$PDK_ROOT`
-(sky130A). The model runs in Verilator for the histogram (11 CPU seconds for 108816
+(sky130A). The model runs in Verilator for the histogram (11 to 17 CPU seconds for 108816
 conversions) and in Icarus for the controller's logic bench.
 
 Run one conversion of the whole circuit at the typical corner (builds the netlists, the
