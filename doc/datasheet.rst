@@ -159,8 +159,8 @@ Run column names the run that made the figure (see `Runs`_).
      - G
    * - Gain error, 30 mismatch samples
      - +/-2 LSB
-     - +0.08 LSB
-     - tt
+     - +0.09 LSB
+     - ff_hot
      - schematic + drawn
      - G
    * - DNL
@@ -365,7 +365,7 @@ F
   commit 5a593fa.
 G
   ``signoff sim signoff/fluxtally.toml transfer --corner CORNER`` for each corner, 30 mismatch
-  samples each, at commit ed17f4e, with the transfer bench at reltol 1e-4.
+  samples each, at commit 5dc2c16, with the transfer bench at reltol 2e-4.
 
 Known limitations
 -----------------

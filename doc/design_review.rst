@@ -184,7 +184,7 @@ in the last column come from the runs listed in the README.
        ``.ci/run`` once the build is done. The agreement bench reuses the conversion deck, which
        starts in power-down and stops 1 us after the first drdy (5 CPU minutes at tt).
      - ``make simcost``, and the wall and CPU time that ``.ci/run`` prints. With every row built
-       the benches add up to about 85 CPU minutes, an estimate from the cost of each bench.
+       the benches add up to about 90 CPU minutes, an estimate from the cost of each bench.
    * - P3
      - medium
      - Once a block is drawn, a planted slip in its schematic alone reaches no simulation.

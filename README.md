@@ -79,8 +79,8 @@ ss_cold 1.62 V and -40 C, ff_hot 1.98 V and 125 C.
 | wakeup: en to the first conversion that starts with the bias and OTA settled | at most 10 us | 5.40 us | ss_cold | schematic + drawn | met |
 | powerdown_current: avdd current in power-down, clock running | at most 1 uA | 6.2 nA | ff_hot | schematic + drawn | met |
 | settling (ft_frontend): sampled input error 100 ns into phase 1 | at most 1 mV | 0.075 mV | ff_hot, 0 V | extracted, fixture schematic | met |
-| offset_error: 30 mismatch samples a corner (transfer bench at reltol 1e-4, run at commit ed17f4e) | within +/-2 LSB | -1.29 LSB | tt, sample 17 | schematic + drawn | met |
-| gain_error: 30 mismatch samples a corner (as offset_error) | within +/-2 LSB | +0.08 LSB | tt, sample 12 | schematic + drawn | met |
+| offset_error: 30 mismatch samples a corner (transfer bench at reltol 2e-4, run at commit 5dc2c16) | within +/-2 LSB | -1.29 LSB | tt, sample 17 | schematic + drawn | met |
+| gain_error: 30 mismatch samples a corner (as offset_error) | within +/-2 LSB | +0.09 LSB | ff_hot, sample 12 | schematic + drawn | met |
 | stability: OTA phase margin, hold, integrate and reset | at least 60 deg | 77.1 deg (reset) | ff_hot | schematic + drawn | met |
 | refswitch_on_resistance (own row, design review O1) | at most 100 kOhm | 60.8 kOhm | ss_cold | extracted | met |
 | refswitch_leakage (own row, design review L4) | at most 0.4 nA | 0.056 nA | ff_hot | extracted | met |
@@ -154,11 +154,13 @@ total CPU time of the analyses: 1087 s (18.1 min)
 
 A whole-circuit conversion takes 5.0 CPU minutes at most and a transfer sample 10 CPU seconds,
 within the 7 minutes and 20 seconds of the CI budget. Before this work the same runs took 27
-to 31 and about 60 (design note "Simulation time over the CI budget").
+to 31 and about 60 (design note "Simulation time over the CI budget"). The transfer bench has
+since moved to reltol 2e-4 for its 0.1 mV steps, which takes a sample to about 15 CPU seconds
+at ff_hot (design note "Block runs of the model").
 
 The benches of the model and the controller were timed in their `signoff sim` runs at tt. The
-linearity bench takes about 35 CPU seconds a corner (18 s for the front-end steps, 0.5 s for
-the OTA sweep, 11 to 17 s for the Verilator model), and the agreement bench about 5 CPU
+linearity bench takes about 50 CPU seconds a corner (33 s for the front-end steps at reltol
+1e-4, 0.5 s for the OTA sweep, 11 to 17 s for the Verilator model), and the agreement bench about 5 CPU
 minutes a corner, almost all of it the transistor conversion (294 s of analysis at tt). The
 logic bench takes 2 s in Icarus, the flow bench about 2 CPU minutes, and the first_timing
 bench about 2 CPU minutes a corner, because each routes the controller again. Together they
