@@ -262,9 +262,11 @@ at 0.1, 0.5 and 0.9 V. The comparator threshold is taken at vcm, because a thres
 Linearity
 ~~~~~~~~~
 
-The histogram test converts a sine of 512 mV amplitude (131 LSB) around 0.5 V, with 1009
-periods over 108816 samples, each held from the start of its conversion's cycle 0. The coherent
-record of the noiseless model resolves DNL to 0.008 LSB. ``make histogram`` runs it at every
+The histogram test converts a sine of 548 mV amplitude (140 LSB) around 0.5 V, with 1009
+periods over 108816 samples, each held from the start of its conversion's cycle 0. The
+overdrive leaves hits in codes 0 and 255 for an offset of up to about 12 LSB, so the test still
+measures a converter whose offset is out of its own limit. The coherent record of the
+noiseless model resolves DNL to 0.008 LSB. ``make histogram`` runs it at every
 corner and records the figures with the commit:
 
 .. include:: histogram.rst

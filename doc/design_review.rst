@@ -193,13 +193,15 @@ in the last column come from the runs listed in the README.
        OTA or its bias found in ``signoff sim`` runs moved the model's INL past 0.8 LSB (design
        note "Finding a fault that moves the model"), so the model-moving fault breaks
        bottom-plate sampling instead.
-     - Faults in CI: s1e_late moves the fitted injection against vin and gives INL 2.2 LSB at
-       tt (row inl).
+     - Faults in CI: s1e_late moves the fitted injection against vin and gives INL 1.83 LSB at
+       tt and 2.04 LSB at ff_hot (row inl).
    * - P4
      - medium
      - A histogram sine of 128 LSB misses code 255 when offset and gain sit at their limits.
-     - Amplitude of 512 mV (131 LSB) around 0.5 V, 1009 periods over 108816 samples, each value
-       held from the start of its conversion's cycle 0.
+     - Amplitude of 548 mV (140 LSB) around 0.5 V, 1009 periods over 108816 samples, each value
+       held from the start of its conversion's cycle 0. The extra overdrive past 131 LSB keeps
+       both end codes hit for offsets of up to about 12 LSB (design note "Finding a fault that
+       moves the model").
      - Rows dnl, missing_codes and inl at every corner. ``tests/test_histogram.py``: offset and
        gain of 2 LSB together still hit codes 0 and 255, a record without hits at either end
        fails, and the resolution of 0.100 LSB at 128 LSB and 0.008 LSB for the coherent record.

@@ -18,7 +18,7 @@ module ft_histogram_tb;
 
   int samples = 108816;
   int periods = 1009;
-  real amplitude = 0.512;
+  real amplitude = 0.548;
   real middle = 0.5;
   string codes_path = "codes.txt";
   int codes_file;

@@ -42,4 +42,15 @@ Fix
   and the bootstrapped switch's channel charge lands on Cs with a share that follows vin. The
   model's fit sees it as injection against vin (curvature 6.9 mV/V^2 in place of 0.02 mV/V^2
   at tt), and ``signoff sim signoff/fluxtally.toml linearity --corner tt`` on a patched copy
-  gave INL 2.2 LSB and DNL 0.036 LSB, so row inl fails.
+  gave INL 2.2 LSB and DNL 0.036 LSB, so row inl fails (with the front-end steps at the default
+  reltol, before the change below).
+
+First CI run with the fault
+  With the front-end steps at reltol 1e-4, the fitted injection of the faulted circuit came to
+  -3.9 mV a cycle at tt and -5.1 mV at ff_hot, an offset of about -5 and -6.5 LSB. The top of
+  the 512 mV (131 LSB) sine then stayed below the last transition, code 255 got no hit at those
+  two corners, and the linearity bench stopped without a figure, which counts as no catch. The
+  record's amplitude is now 548 mV (140 LSB), which keeps both end codes hit for offsets of up
+  to about 12 LSB. The fault then gave INL 1.83 LSB at tt, 0.63 LSB at ss_cold and 2.04 LSB at
+  ff_hot, and the clean model 0.011, 0.006 and 0.030 LSB (the model image run on the parameter
+  files of that CI run and of the agreement runs at commit ed17f4e).

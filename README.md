@@ -116,7 +116,7 @@ all three (ft_bootstrap 11 devices, ft_refswitch 20, ft_caparray 35; areas 496, 
 1710 um2). Both planted faults are caught: ota_zero_lost (C1 of the OTA wired straight to its
 output) fails the stability row, and cs_top_on_sum (a Cs top plate strapped to the summing node
 in the layout script) fails LVS, s1e_late (the output-plate switch of Cs opening with the
-input switch, which loses bottom-plate sampling) fails row inl with 2.2 LSB at tt, and
+input switch, which loses bottom-plate sampling) fails row inl with 1.83 LSB at tt and 2.04 LSB at ff_hot, and
 drdy_after_cut (power-down forgetting a pending completion) fails row logic_bench. The main
 configuration ends SIGNOFF OPEN, because what fails
 stands in `signoff/pending` with its reason. The front-end configuration ends SIGNOFF PASS.
