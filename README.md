@@ -113,12 +113,12 @@ corner's block runs (schematic, with the three drawn blocks extracted).
 
 The drawn blocks pass KLayout's DRC deck and Magic's full rules with no error, and LVS matches
 all three (ft_bootstrap 11 devices, ft_refswitch 20, ft_caparray 35; areas 496, 565 and
-1710 um2). Both planted faults are caught: ota_zero_lost (C1 of the OTA wired straight to its
-output) fails the stability row, and cs_top_on_sum (a Cs top plate strapped to the summing node
+1710 um2). The four planted faults are caught: ota_zero_lost (C1 of the OTA wired straight to
+its output) fails the stability row, cs_top_on_sum (a Cs top plate strapped to the summing node
 in the layout script) fails LVS, s1e_late (the output-plate switch of Cs opening with the
-input switch, which loses bottom-plate sampling) fails row inl with 1.83 LSB at tt and 2.04 LSB at ff_hot, and
-drdy_after_cut (power-down forgetting a pending completion) fails row logic_bench. The main
-configuration ends SIGNOFF OPEN, because what fails
+input switch, which loses bottom-plate sampling) fails row inl with 1.83 LSB at tt and
+2.04 LSB at ff_hot, and drdy_after_cut (power-down forgetting a pending completion) fails row
+logic_bench. The main configuration ends SIGNOFF OPEN, because what fails
 stands in `signoff/pending` with its reason. The front-end configuration ends SIGNOFF PASS.
 The crossings of the specification's ranges are recorded in `doc/crossings.rst`.
 
