@@ -22,7 +22,7 @@ vdec dec_pwl 0 pwl(0 0 1440n 0 1442n {dvdd} 1690n {dvdd} 1692n 0 2190n 0 2192n {
 .control
 set num_threads=1
 * The steps are read to 0.1 mV, which the default reltol does not hold at 0.9 V.
-option reltol=2e-4
+option reltol=3e-4
 save v(xfe.out) v(dvdd) v(avdd)
 tran 5n 3.35u
 let half_dvdd = 0.5 * v(dvdd)[0]

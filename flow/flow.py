@@ -128,9 +128,11 @@ def run_flow(work):
 
     log = os.path.join(home, "flow.log")
     print(f"running the flow in {home}", flush=True)
+    # One thread: the router's second thread cost more CPU time than it saved on this small
+    # block, and sign-off runs other benches beside it.
     environment = dict(os.environ, TMPDIR="/tmp")
     command = ["make", "-C", os.environ["FLOW_HOME"], f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={home}",
-               "NUM_CORES=2", "finish"]
+               "NUM_CORES=1", "finish"]
     with open(log, "w") as handle:
         result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, env=environment)
     if result.returncode != 0:

@@ -24,7 +24,7 @@ vdec dec_pwl 0 pwl(0 0 1690n 0 1692n {dvdd} 1940n {dvdd} 1942n 0 2690n 0 2692n {
 set num_threads=1
 set xtrtol=7
 * The steps are read to 0.1 mV, which the default reltol does not hold at 0.9 V.
-option reltol=1e-4
+option reltol=2e-4
 save v(xfe.out)
 tran 5n 5.1u
 let cycle = 3

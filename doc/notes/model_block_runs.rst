@@ -29,11 +29,12 @@ Steps read through the simulator's tolerance
   With ngspice's default reltol of 1e-3, a voltage near 0.9 V may carry up to 0.9 mV of error,
   and the integrator levels of the front-end deck at tt differed from a run at 1e-5 by up to
   0.27 mV. The fitted injection moved by 0.1 mV a cycle (0.13 LSB of offset) and the half-step
-  gain by 0.25 mV. At 1e-4 the levels agree with 1e-5 within 0.02 mV, so the front-end deck
-  now runs at reltol 1e-4 (33 s of analysis at tt in place of 18 s). The transfer bench reads
+  gain by 0.25 mV. At 1e-4 the levels agree with 1e-5 within 0.02 mV. The transfer bench reads
   the same kind of steps. At ff_hot without mismatch its offset was -0.45 LSB at the default
-  reltol, -0.20 LSB at 1e-5, -0.23 LSB at 1e-4 and -0.24 LSB at 2e-4, and a sample took 20 CPU
-  seconds at 1e-4 and 15 at 2e-4 (plain ngspice runs of the deck that ``signoff sim`` wrote),
-  against the budget of 20 s a sample. The transfer bench therefore runs at 2e-4. The sampling
-  bench reads the plate against the source and gave 0.075 mV at the default reltol and
-  0.073 mV at 1e-5, so it keeps the default.
+  reltol, -0.20 LSB at 1e-5, -0.23 LSB at 1e-4, -0.24 LSB at 2e-4 and -0.27 LSB at 3e-4, and a
+  sample took 20, 15 and 13 CPU seconds at 1e-4, 2e-4 and 3e-4 (plain ngspice runs of the deck
+  that ``signoff sim`` wrote). The first whole CI run with the model benches took 123 CPU
+  minutes against the budget of 120, so the tolerances were set as loose as the figures allow:
+  the transfer bench runs at 3e-4 (within 0.07 LSB of 1e-5) and the front-end deck of the model
+  at 2e-4. The sampling bench reads the plate against the source and gave 0.075 mV at the
+  default reltol and 0.073 mV at 1e-5, so it keeps the default.

@@ -155,15 +155,16 @@ total CPU time of the analyses: 1087 s (18.1 min)
 A whole-circuit conversion takes 5.0 CPU minutes at most and a transfer sample 10 CPU seconds,
 within the 7 minutes and 20 seconds of the CI budget. Before this work the same runs took 27
 to 31 and about 60 (design note "Simulation time over the CI budget"). The transfer bench has
-since moved to reltol 2e-4 for its 0.1 mV steps, which takes a sample to about 15 CPU seconds
+since moved to reltol 3e-4 for its 0.1 mV steps, which takes a sample to about 13 CPU seconds
 at ff_hot (design note "Block runs of the model").
 
 The benches of the model and the controller were timed in their `signoff sim` runs at tt. The
-linearity bench takes about 50 CPU seconds a corner (33 s for the front-end steps at reltol
-1e-4, 0.5 s for the OTA sweep, 11 to 17 s for the Verilator model), and the agreement bench about 5 CPU
+linearity bench takes about 45 CPU seconds a corner (the front-end steps at reltol 2e-4,
+0.5 s for the OTA sweep, 11 to 17 s for the Verilator model), and the agreement bench about 5 CPU
 minutes a corner, almost all of it the transistor conversion (294 s of analysis at tt). The
 logic bench takes 2 s in Icarus, the flow bench about 2 CPU minutes, and the first_timing
-bench about 2 CPU minutes a corner, because each routes the controller again. Together they
+bench about 2 CPU minutes at each of ss_cold and ff_hot, because each routes the controller
+again. Together they
 add about 30 CPU minutes to `.ci/run`, faults included.
 
 ### What the conversion waveforms show
