@@ -164,8 +164,7 @@ linearity bench takes about 45 CPU seconds a corner (the front-end steps at relt
 minutes a corner, almost all of it the transistor conversion (294 s of analysis at tt). The
 logic bench takes 2 s in Icarus, the flow bench about 2 CPU minutes, and the first_timing
 bench about 2 CPU minutes at each of ss_cold and ff_hot, because each routes the controller
-again. Together they
-add about 30 CPU minutes to `.ci/run`, faults included.
+again. Together they add about 30 CPU minutes to `.ci/run`, faults included.
 
 ### What the conversion waveforms show
 
