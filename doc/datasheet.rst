@@ -153,25 +153,25 @@ Run column names the run that made the figure (see `Runs`_).
      - A
    * - Offset error, 30 mismatch samples
      - +/-2 LSB
-     - -1.29 LSB
-     - tt
+     - -1.34 LSB
+     - ff_hot
      - schematic + drawn
      - G
    * - Gain error, 30 mismatch samples
      - +/-2 LSB
-     - +0.09 LSB
-     - ff_hot
+     - +0.12 LSB
+     - tt
      - schematic + drawn
      - G
    * - DNL
      - 0.5 LSB
-     - 0.007 LSB
-     - every corner
+     - 0.008 LSB
+     - tt
      - model
      - C
    * - INL, end-point fit
      - 1 LSB (0.5 LSB stretch)
-     - 0.030 LSB
+     - 0.034 LSB
      - ff_hot
      - model
      - C
@@ -358,16 +358,17 @@ C
   ``make histogram``, recorded in the table above with its commit.
 D
   ``signoff sim signoff/fluxtally.toml agreement --corner CORNER`` for each corner at commit
-  ed17f4e.
+  e2b0599.
 E
   ``signoff sim signoff/fluxtally.toml noise --corner CORNER`` for each corner at commit
   5a593fa.
 F
-  ``signoff sim signoff/fluxtally.toml logic``, ``flow`` and ``first_timing`` (each corner) at
-  commit 5a593fa.
+  ``signoff sim signoff/fluxtally.toml logic``, ``flow`` and ``first_timing`` (at ss_cold and
+  ff_hot) at commit 5a593fa, with the flow on two threads; on one thread it gave the same
+  slack.
 G
   ``signoff sim signoff/fluxtally.toml transfer --corner CORNER`` for each corner, 30 mismatch
-  samples each, at commit 5dc2c16, with the transfer bench at reltol 2e-4.
+  samples each, at commit e2b0599, with the transfer bench at reltol 3e-4.
 
 Known limitations
 -----------------

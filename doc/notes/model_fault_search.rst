@@ -54,3 +54,6 @@ First CI run with the fault
   to about 12 LSB. The fault then gave INL 1.83 LSB at tt, 0.63 LSB at ss_cold and 2.04 LSB at
   ff_hot, and the clean model 0.011, 0.006 and 0.030 LSB (the model image run on the parameter
   files of that CI run and of the agreement runs at commit ed17f4e).
+  With the front-end deck at reltol 2e-4 (design note "Block runs of the model"), ``signoff
+  sim`` runs of the linearity bench on a patched copy at commit e2b0599 gave INL 1.73 LSB at tt
+  and 2.07 LSB at ff_hot.

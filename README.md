@@ -79,8 +79,8 @@ ss_cold 1.62 V and -40 C, ff_hot 1.98 V and 125 C.
 | wakeup: en to the first conversion that starts with the bias and OTA settled | at most 10 us | 5.40 us | ss_cold | schematic + drawn | met |
 | powerdown_current: avdd current in power-down, clock running | at most 1 uA | 6.2 nA | ff_hot | schematic + drawn | met |
 | settling (ft_frontend): sampled input error 100 ns into phase 1 | at most 1 mV | 0.075 mV | ff_hot, 0 V | extracted, fixture schematic | met |
-| offset_error: 30 mismatch samples a corner (transfer bench at reltol 2e-4, run at commit 5dc2c16) | within +/-2 LSB | -1.29 LSB | tt, sample 17 | schematic + drawn | met |
-| gain_error: 30 mismatch samples a corner (as offset_error) | within +/-2 LSB | +0.09 LSB | ff_hot, sample 12 | schematic + drawn | met |
+| offset_error: 30 mismatch samples a corner (transfer bench at reltol 3e-4, run at commit e2b0599) | within +/-2 LSB | -1.34 LSB | ff_hot, sample 17 | schematic + drawn | met |
+| gain_error: 30 mismatch samples a corner (as offset_error) | within +/-2 LSB | +0.12 LSB | tt, sample 12 | schematic + drawn | met |
 | stability: OTA phase margin, hold, integrate and reset | at least 60 deg | 77.1 deg (reset) | ff_hot | schematic + drawn | met |
 | refswitch_on_resistance (own row, design review O1) | at most 100 kOhm | 60.8 kOhm | ss_cold | extracted | met |
 | refswitch_leakage (own row, design review L4) | at most 0.4 nA | 0.056 nA | ff_hot | extracted | met |
@@ -92,17 +92,17 @@ ss_cold 1.62 V and -40 C, ff_hot 1.98 V and 125 C.
 
 The rows of the real-number model and of the controller were run one bench at a time with
 `signoff sim signoff/fluxtally.toml BENCH --corner CORNER`, at each corner that the row
-names: the agreement bench at commit ed17f4e, and the logic, flow and first_timing benches at
+names: the agreement bench at commit e2b0599, and the logic, flow and first_timing benches at
 commit 5a593fa. The linearity rows are those of `make histogram`, recorded with their commit
 in `doc/histogram.rst`. The model's figures use parameters fitted in the same run to that
 corner's block runs (schematic, with the three drawn blocks extracted).
 
 | Row | Limit | Worst | Where | View | Status |
 |---|---|---|---|---|---|
-| dnl: largest DNL of the 108816-sample histogram | at most 0.5 LSB | 0.007 LSB | every corner | model | met |
+| dnl: largest DNL of the 108816-sample histogram | at most 0.5 LSB | 0.008 LSB | tt | model | met |
 | missing_codes: codes 1 to 254 without a hit | none | 0 | every corner | model | met |
-| inl: largest INL, end-point fit | at most 1 LSB | 0.030 LSB | ff_hot | model | met |
-| inl_stretch | at most 0.5 LSB | 0.030 LSB | ff_hot | model | met (stretch) |
+| inl: largest INL, end-point fit | at most 1 LSB | 0.034 LSB | ff_hot | model | met |
+| inl_stretch | at most 0.5 LSB | 0.034 LSB | ff_hot | model | met (stretch) |
 | model_agreement: model code minus transistor code at 500 mV | within +/-1 LSB | 0 LSB (128 against 128) | every corner | model and schematic + drawn | met |
 | logic_bench: failed checks of the controller bench | 0 | 0 | Icarus | RTL with the model | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | Icarus | RTL | met |
@@ -116,8 +116,8 @@ all three (ft_bootstrap 11 devices, ft_refswitch 20, ft_caparray 35; areas 496, 
 1710 um2). The four planted faults are caught: ota_zero_lost (C1 of the OTA wired straight to
 its output) fails the stability row, cs_top_on_sum (a Cs top plate strapped to the summing node
 in the layout script) fails LVS, s1e_late (the output-plate switch of Cs opening with the
-input switch, which loses bottom-plate sampling) fails row inl with 1.83 LSB at tt and
-2.04 LSB at ff_hot, and drdy_after_cut (power-down forgetting a pending completion) fails row
+input switch, which loses bottom-plate sampling) fails row inl with 1.73 LSB at tt and
+2.07 LSB at ff_hot, and drdy_after_cut (power-down forgetting a pending completion) fails row
 logic_bench. The main configuration ends SIGNOFF OPEN, because what fails
 stands in `signoff/pending` with its reason. The front-end configuration ends SIGNOFF PASS.
 The crossings of the specification's ranges are recorded in `doc/crossings.rst`.
