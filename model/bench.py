@@ -17,8 +17,6 @@ from measure import MeasureError, code_from_bits, read_figures, require  # noqa:
 
 MODEL = os.path.join(ROOT, "build", "model", "ft_histogram")
 COSIM = os.path.join(ROOT, "build", "cosim", "ft_controller")
-CELLS = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.ref", "sky130_fd_sc_hd",
-                     "spice", "sky130_fd_sc_hd.spice")
 # the settings of signoff's own deck runs, and the configuration's init lines
 SPICEINIT = ("set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
              "set num_threads=1\nset xtrtol=7\n")
@@ -41,7 +39,7 @@ def deck_lines(path):
     lines = []
     with open(path) as handle:
         for line in handle.read().splitlines():
-            line = line.replace("$ROOT", ROOT).replace("ROOT/", ROOT + "/")
+            line = line.replace("$ROOT", ROOT)
             fields = line.split()
             if fields[:1] == [".include"] and fields[1].startswith(ROOT + "/"):
                 lines += deck_lines(fields[1])
@@ -77,8 +75,7 @@ def simulate(name, source, directory, header, netlist):
         handle.write(SPICEINIT)
     deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w") as handle:
-        handle.write(f"fluxtally model run {name}\n.include {header}\n.include {netlist}\n"
-                     f".include {CELLS}\n")
+        handle.write(f"fluxtally model run {name}\n.include {header}\n.include {netlist}\n")
         handle.write(deck_body(source, folder))
     print(f"model: running {name}", file=sys.stderr, flush=True)
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,

@@ -80,24 +80,23 @@ def fit(curve, levels):
     def moved(x0, x1, load):
         return x1 - load * ota_error(curve, x1) - x0 + ota_error(curve, x0)
 
+    def steps(load):
+        """Each run's (decision, moved charge) pairs of the four cycles after cycle 0."""
+        return [[(d, moved(levels[start + index], levels[start + index + 1], load))
+                 for index, d in enumerate(decisions, 1)] for _, start, decisions in RUNS]
+
+    def mean(values):
+        return sum(values) / len(values)
+
     gain = 0.2
     for _ in range(3):
-        sums = []
-        for vin, start, decisions in RUNS:
-            ones = [moved(levels[start + index], levels[start + index + 1], 1 + gain)
-                    for index, d in enumerate(decisions, 1) if d]
-            zeros = [moved(levels[start + index], levels[start + index + 1], 1 + gain)
-                     for index, d in enumerate(decisions, 1) if not d]
-            sums.append((sum(zeros) / len(zeros) - sum(ones) / len(ones)) / VREF)
-        gain = sum(sums) / len(sums)
+        gain = mean([(mean([step for d, step in run if not d]) - mean([step for d, step in run if d]))
+                     / VREF for run in steps(1 + gain)])
     if not 0.05 < gain < 0.5:
         raise FitError(f"integrator gain {gain:.4f} is no integrator")
 
-    injections = []
-    for vin, start, decisions in RUNS:
-        residues = [moved(levels[start + index], levels[start + index + 1], 1 + gain)
-                    - gain * (vin - d * VREF) for index, d in enumerate(decisions, 1)]
-        injections.append(sum(residues) / len(residues))
+    injections = [mean([step - gain * (vin - d * VREF) for d, step in run])
+                  for (vin, _, _), run in zip(RUNS, steps(1 + gain))]
 
     # parabola through the three inputs, about 0.5 V
     (xa, qa), (xb, qb), (xc, qc) = [(vin - 0.5, q) for (vin, _, _), q in zip(RUNS, injections)]
@@ -112,12 +111,12 @@ def fit(curve, levels):
         return constant + slope * x + curvature * x * x
 
     # cycle 0: x1 - (1 + k + h) e(x1) = r - e(r) + k vin - h vref + q(vin)
-    reset_level = sum(levels[start] for _, start, _ in RUNS) / len(RUNS)
+    reset_level = mean([levels[start] for _, start, _ in RUNS])
     half_gain = 0.1
     for _ in range(3):
-        estimates = [(moved(reset_level, levels[start + 1], 1 + gain + half_gain) * -1
-                      + gain * vin + injection(vin)) / VREF for vin, start, _ in RUNS]
-        half_gain = sum(estimates) / len(estimates)
+        half_gain = mean([(gain * vin + injection(vin)
+                           - moved(reset_level, levels[start + 1], 1 + gain + half_gain)) / VREF
+                          for vin, start, _ in RUNS])
     if not 0.02 < half_gain < 0.3:
         raise FitError(f"half-step gain {half_gain:.4f} is out of range")
 

@@ -5,8 +5,8 @@
 * its next four cycles. The level after each transfer is read in the following phase 1.
 * Decisions and vin change in the phase 2 before use.
 .param vref=1.0
-.include ROOT/benches/stimulus.spice
-.include ROOT/benches/frontend.spice
+.include $ROOT/benches/stimulus.spice
+.include $ROOT/benches/frontend.spice
 
 xstim avdd dvdd vin_unused vref vcm ibias clk rst_n en ft_stimulus vref={vref}
 xfe avdd 0 vin vref vcm ibias pd_n first clk dec ft_frontend

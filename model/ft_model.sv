@@ -29,7 +29,6 @@ module ft_model #(
   int curve_size = 0;
 
   real out = 0.0;
-  logic decision = 1'b0;
 
   initial begin
     string path;
@@ -103,13 +102,8 @@ module ft_model #(
 
   // decide at the end of phase 2
   always @(posedge clk_core or negedge pd_n) begin
-    if (!pd_n) begin
-      decision <= 1'b0;
-      cmp <= 1'b0;
-    end else begin
-      decision <= out > comparator_offset;
-      cmp <= out > comparator_offset;
-    end
+    if (!pd_n) cmp <= 1'b0;
+    else cmp <= out > comparator_offset;
   end
 
   // Move the charge of Cs (and of Ch in cycle 0, after the Ci reset) at the start of phase 2.
@@ -124,7 +118,7 @@ module ft_model #(
                     1.0 + gain + half_gain);
     end else begin
       x0 = out;
-      out <= settle(x0 - ota_error(x0) + gain * (vin - (decision ? vref : 0.0)) + injection(vin),
+      out <= settle(x0 - ota_error(x0) + gain * (vin - (cmp ? vref : 0.0)) + injection(vin),
                     1.0 + gain);
     end
   end

@@ -61,13 +61,12 @@ def test_missing_model_image_fails(tmp_path, monkeypatch):
         bench.run_model(str(tmp_path / "p.txt"), str(tmp_path / "codes.txt"))
 
 
-def test_failed_simulation_fails(tmp_path, monkeypatch):
+def test_failed_simulation_fails(tmp_path):
     deck = tmp_path / "broken.sp"
     deck.write_text("title\nr1 a 0 1k\nx1 a 0 nosuch\n.control\nset num_threads=1\nop\n.endc\n.end\n")
     header = tmp_path / "header.spice"
     header.write_text("* header\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* cells\n")
-    monkeypatch.setattr(bench, "CELLS", str(netlist))
     with pytest.raises(bench.BenchError, match="ngspice failed"):
         bench.simulate("broken", str(deck), str(tmp_path), str(header), str(netlist))
