@@ -8,7 +8,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 
-.PHONY: all netlist layout cosim model histogram test conversion signoff plots layout-plots simcost crossings schematics clean
+.PHONY: all netlist layout cosim model histogram accuracy test conversion signoff plots layout-plots simcost crossings schematics clean
 
 all: netlist layout cosim model
 
@@ -83,6 +83,12 @@ histogram: all
 	$(PYTHON) model/record.py build/histogram doc/histogram.rst $(CORNERS) || status=1; \
 	$(PYTHON) benches/histogram.py --plot doc/plots/linearity.png $(CORNERS:%=build/histogram/%.csv) || status=1; \
 	exit $$status
+
+# The statics at half their tolerance, and whole conversions at reltol 1e-4 and next to the
+# model's transitions, recorded with the commit in doc/accuracy.rst (not a CI gate)
+accuracy: all
+	rm -rf build/accuracy
+	$(PYTHON) model/accuracy.py build/accuracy doc/accuracy.rst
 
 # doc/plots/CELL_layout.png: the drawn blocks as built
 layout-plots: $(DRAWN:%=doc/plots/%_layout.png)

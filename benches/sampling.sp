@@ -1,6 +1,7 @@
 fluxtally sampling
 .param vdd=1.8 dvdd=1.8 vin=0.5 vref=1.0
 .include $ROOT/benches/stimulus.spice
+.include $ROOT/spice/ft_core.spice
 .include $ROOT/benches/frontend.spice
 
 * The leaves that stay schematic, for the front-end configuration, where only the drawn blocks
@@ -23,18 +24,18 @@ vdec dec_pwl 0 pwl(0 0 940n 0 942n {dvdd} 1190n {dvdd} 1192n 0)
 
 .control
 set num_threads=1
-save v(xfe.csi) v(xfe.phi1) v(xstim.vin_source) v(dvdd) v(avdd)
+save v(xfe.xcore.csi) v(xfe.xcore.phi1) v(xstim.vin_source) v(dvdd) v(avdd)
 tran 2n 1.63u
 let half_dvdd = 0.5 * v(dvdd)[0]
 let half_vdd = 0.5 * v(avdd)[0]
 
 * sample error 100 ns after phase 1 opens
-meas tran t_after_vref when v(xfe.phi1)=$&half_vdd rise=1 from=1250n
-meas tran t_after_gnd when v(xfe.phi1)=$&half_vdd rise=1 from=1500n
+meas tran t_after_vref when v(xfe.xcore.phi1)=$&half_vdd rise=1 from=1250n
+meas tran t_after_gnd when v(xfe.xcore.phi1)=$&half_vdd rise=1 from=1500n
 let t1 = t_after_vref + 100n
 let t2 = t_after_gnd + 100n
-meas tran vs_after_vref find v(xfe.csi) at=$&t1
-meas tran vs_after_gnd find v(xfe.csi) at=$&t2
+meas tran vs_after_vref find v(xfe.xcore.csi) at=$&t1
+meas tran vs_after_gnd find v(xfe.xcore.csi) at=$&t2
 meas tran vsource find v(xstim.vin_source) at=$&t1
 let error_vref_mv = 1000 * (vs_after_vref - vsource)
 let error_gnd_mv = 1000 * (vs_after_gnd - vsource)

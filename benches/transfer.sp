@@ -2,6 +2,7 @@ fluxtally transfer
 .param vdd=1.8 dvdd=1.8 vref=1.0
 .param vlow={0.5 * vref / 256} vhigh={254.5 * vref / 256}
 .include $ROOT/benches/stimulus.spice
+.include $ROOT/spice/ft_core.spice
 .include $ROOT/benches/frontend.spice
 
 xstim avdd dvdd vin_unused vref vcm ibias clk rst_n en ft_stimulus vref={vref}
@@ -23,21 +24,21 @@ vdec dec_pwl 0 pwl(0 0 1440n 0 1442n {dvdd} 1690n {dvdd} 1692n 0 2190n 0 2192n {
 set num_threads=1
 * The steps are read to 0.1 mV, which the default reltol does not hold at 0.9 V.
 option reltol=3e-4
-save v(xfe.out) v(dvdd) v(avdd)
+save v(xfe.xcore.out) v(dvdd) v(avdd)
 tran 5n 3.35u
 let half_dvdd = 0.5 * v(dvdd)[0]
 let half_vdd = 0.5 * v(avdd)[0]
 
 * integrator output in phase 1 of cycles 3 to 13
-meas tran m3 find v(xfe.out) at=820n
-meas tran m4 find v(xfe.out) at=1070n
-meas tran m6 find v(xfe.out) at=1570n
-meas tran m7 find v(xfe.out) at=1820n
-meas tran m8 find v(xfe.out) at=2070n
-meas tran m9 find v(xfe.out) at=2320n
-meas tran m11 find v(xfe.out) at=2820n
-meas tran m12 find v(xfe.out) at=3070n
-meas tran m13 find v(xfe.out) at=3320n
+meas tran m3 find v(xfe.xcore.out) at=820n
+meas tran m4 find v(xfe.xcore.out) at=1070n
+meas tran m6 find v(xfe.xcore.out) at=1570n
+meas tran m7 find v(xfe.xcore.out) at=1820n
+meas tran m8 find v(xfe.xcore.out) at=2070n
+meas tran m9 find v(xfe.xcore.out) at=2320n
+meas tran m11 find v(xfe.xcore.out) at=2820n
+meas tran m12 find v(xfe.xcore.out) at=3070n
+meas tran m13 find v(xfe.xcore.out) at=3320n
 
 * steps and levels after cycle 0, against the comparator threshold at vcm
 let low_v0_v = m4 - 0.9

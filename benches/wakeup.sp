@@ -21,7 +21,7 @@ vlevel_high level_high 0 {dvdd}
 .control
 set num_threads=1
 save v(xdut.core_first) v(xdut.xcore.out) v(xdut.xcore.vbp) v(xdut.xcore.vbn) i(v.xstim.vibias) v(dvdd) v(avdd)
-save v(xref.out) v(xref.vbp) v(xref.vbn) i(v.xref_stim.vibias)
+save v(xref.xcore.out) v(xref.xcore.vbp) v(xref.xcore.vbn) i(v.xref_stim.vibias)
 tran 10n 8.2u
 let half_dvdd = 0.5 * v(dvdd)[0]
 let half_vdd = 0.5 * v(avdd)[0]
@@ -60,9 +60,9 @@ end
 let t_from = t_first_fall - 250n
 let t_sample = t_from + 110n
 let t_to = t_first_fall
-meas tran final_out_v find v(xref.out) at=$&t_sample
-meas tran final_vbp_v find v(xref.vbp) at=$&t_sample
-meas tran final_vbn_v find v(xref.vbn) at=$&t_sample
+meas tran final_out_v find v(xref.xcore.out) at=$&t_sample
+meas tran final_vbp_v find v(xref.xcore.vbp) at=$&t_sample
+meas tran final_vbn_v find v(xref.xcore.vbn) at=$&t_sample
 meas tran final_ibias_a avg i(v.xref_stim.vibias) from=$&t_from to=$&t_to
 let final_ibias_ua = 1e6 * final_ibias_a
 echo "final_out_v = $&final_out_v"

@@ -67,16 +67,21 @@ def deck_body(path, folder):
     return "\n".join(body) + "\n"
 
 
-def simulate(name, source, directory, header, netlist):
-    """Run one block deck at this corner and return its log."""
+def simulate(name, source, directory, header, netlist, reltol=None):
+    """Run one block deck at this corner and return its log, at its own reltol or the one given."""
     folder = os.path.join(directory, name)
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
+    body = deck_body(source, folder)
+    if reltol is not None:
+        body, count = re.subn(r"^option reltol=\S+$", f"option reltol={reltol}", body, flags=re.M)
+        if count != 1:
+            raise BenchError(f"{source} has no single reltol line to change")
     deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w") as handle:
         handle.write(f"fluxtally model run {name}\n.include {header}\n.include {netlist}\n")
-        handle.write(deck_body(source, folder))
+        handle.write(body)
     print(f"model: running {name}", file=sys.stderr, flush=True)
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
                             timeout=1800)
@@ -88,18 +93,27 @@ def simulate(name, source, directory, header, netlist):
     return log
 
 
-def parameters(directory, header, netlist):
-    """Fit the model to this corner's OTA curve and front-end steps; return the file's path."""
+def parameters(directory, header, netlist, reltol=None):
+    """Fit the model to this corner's OTA curve and front-end steps, print the statics, and
+    return the parameter file's path."""
     curve = fit.read_curve(simulate("ota_curve", os.path.join(HERE, "ota_curve.spice"),
                                     directory, header, netlist))
     levels = fit.read_levels(simulate("frontend_steps", os.path.join(HERE, "frontend_steps.spice"),
-                                      directory, header, netlist))
+                                      directory, header, netlist, reltol))
     values = fit.fit(curve, levels)
     path = os.path.join(directory, "model_parameters.txt")
     with open(path, "w") as handle:
         handle.write(fit.parameter_file(values, curve))
     for name, value in values.items():
         print(f"model_{name} = {value:.6g}")
+
+    rows = fit.statics(curve, levels, values)
+    for vin, level, model in rows:
+        print(f"model: static vin {vin:.3f} V, transistors {level:.6f} V, model {model:.6f} V,"
+              f" error {(model - level) / fit.LSB:+.4f} LSB", file=sys.stderr)
+    inl, error = fit.static_figures(rows)
+    print(f"inl_static_lsb = {inl:.6g}")
+    print(f"model_static_error_lsb = {error:.6g}")
     return path
 
 
@@ -152,12 +166,16 @@ def agreement(directory, header, netlist):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("linearity", "agreement"):
-        print("usage: bench.py linearity|agreement (run by signoff)", file=sys.stderr)
+    statics = len(argv) == 3 and argv[1] == "statics"
+    if not statics and (len(argv) != 2 or argv[1] not in ("linearity", "agreement")):
+        print("usage: bench.py linearity|agreement|statics RELTOL (run by signoff)", file=sys.stderr)
         return 2
     try:
         directory, header, netlist = environment()
-        (linearity if argv[1] == "linearity" else agreement)(directory, header, netlist)
+        if statics:
+            parameters(directory, header, netlist, float(argv[2]))
+        else:
+            (linearity if argv[1] == "linearity" else agreement)(directory, header, netlist)
     except (BenchError, fit.FitError, MeasureError, OSError, ValueError,
             subprocess.TimeoutExpired) as error:
         print(f"model: {error}", file=sys.stderr)

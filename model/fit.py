@@ -6,9 +6,27 @@ VCM = 0.9
 VREF = 1.0
 CURVE_POINTS = 41
 
+LSB = VREF / 256
+
 # runs of model/frontend_steps.spice: (vin, first cycle, decisions of the four cycles after cycle 0)
-RUNS = ((0.1, 3, (0, 0, 0, 1)), (0.5, 9, (0, 1, 1, 0)), (0.9, 15, (1, 1, 1, 0)))
-LEVEL_CYCLES = range(3, 21)
+RUNS = ((0.0, 3, (0, 0, 0, 1)), (0.125, 9, (0, 0, 0, 1)), (0.25, 15, (0, 0, 1, 0)),
+        (0.375, 21, (0, 1, 0, 0)), (0.5, 27, (0, 1, 0, 1)), (0.625, 33, (1, 0, 1, 0)),
+        (0.75, 39, (1, 0, 1, 1)), (0.875, 45, (1, 1, 1, 0)), (1.0, 51, (1, 1, 1, 0)))
+LEVEL_CYCLES = range(3, 57)
+
+# The model is fitted on three runs and checked against the other six.
+FIT_RUNS = tuple(RUNS[index] for index in (1, 4, 7))
+CHECK_RUNS = tuple(run for run in RUNS if run not in FIT_RUNS)
+
+# Sources of vref and vcm: ideal unless a bench states them, and the sampling capacitor that
+# draws their charge (2 units of 47 fF).
+SOURCES = {
+    "vref_resistance": 0.0,
+    "vref_capacitance": 0.0,
+    "vcm_resistance": 0.0,
+    "vcm_capacitance": 0.0,
+    "sampling_capacitance": 94e-15,
+}
 
 
 class FitError(ValueError):
@@ -83,7 +101,7 @@ def fit(curve, levels):
     def steps(load):
         """Each run's (decision, moved charge) pairs of the four cycles after cycle 0."""
         return [[(d, moved(levels[start + index], levels[start + index + 1], load))
-                 for index, d in enumerate(decisions, 1)] for _, start, decisions in RUNS]
+                 for index, d in enumerate(decisions, 1)] for _, start, decisions in FIT_RUNS]
 
     def mean(values):
         return sum(values) / len(values)
@@ -96,10 +114,10 @@ def fit(curve, levels):
         raise FitError(f"integrator gain {gain:.4f} is no integrator")
 
     injections = [mean([step - gain * (vin - d * VREF) for d, step in run])
-                  for (vin, _, _), run in zip(RUNS, steps(1 + gain))]
+                  for (vin, _, _), run in zip(FIT_RUNS, steps(1 + gain))]
 
     # parabola through the three inputs, about 0.5 V
-    (xa, qa), (xb, qb), (xc, qc) = [(vin - 0.5, q) for (vin, _, _), q in zip(RUNS, injections)]
+    (xa, qa), (xb, qb), (xc, qc) = [(vin - 0.5, q) for (vin, _, _), q in zip(FIT_RUNS, injections)]
     slope_ab = (qb - qa) / (xb - xa)
     slope_bc = (qc - qb) / (xc - xb)
     curvature = (slope_bc - slope_ab) / (xc - xa)
@@ -111,12 +129,12 @@ def fit(curve, levels):
         return constant + slope * x + curvature * x * x
 
     # cycle 0: x1 - (1 + k + h) e(x1) = r - e(r) + k vin - h vref + q(vin)
-    reset_level = mean([levels[start] for _, start, _ in RUNS])
+    reset_level = mean([levels[start] for _, start, _ in FIT_RUNS])
     half_gain = 0.1
     for _ in range(3):
         half_gain = mean([(gain * vin + injection(vin)
                            - moved(reset_level, levels[start + 1], 1 + gain + half_gain)) / VREF
-                          for vin, start, _ in RUNS])
+                          for vin, start, _ in FIT_RUNS])
     if not 0.02 < half_gain < 0.3:
         raise FitError(f"half-step gain {half_gain:.4f} is out of range")
 
@@ -128,7 +146,67 @@ def fit(curve, levels):
         "injection1": slope,
         "injection2": curvature,
         "comparator_offset": 0.0,
+        **SOURCES,
     }
+
+
+def settle(curve, target, load):
+    """Root of x - load e(x) = target on the OTA curve, as the model solves its charge balance."""
+    for (low, e_low), (high, e_high) in zip(curve, curve[1:]):
+        f_low = low - load * e_low - target
+        f_high = high - load * e_high - target
+        if f_low <= 0.0 <= f_high:
+            return low if f_high == f_low else low - f_low * (high - low) / (f_high - f_low)
+    return curve[0][0] if target < curve[0][0] - load * curve[0][1] else curve[-1][0]
+
+
+def static_level(steps):
+    """Equivalent input s0 / (s0 - s1) of one run's (decision, step) pairs, in volts."""
+    zeros = [step for d, step in steps if not d]
+    ones = [step for d, step in steps if d]
+    if not zeros or not ones:
+        raise FitError("a run needs steps of both decisions")
+    s0 = sum(zeros) / len(zeros)
+    s1 = sum(ones) / len(ones)
+    if s0 - s1 < 0.05 * VREF:
+        raise FitError(f"steps {s0:.4g} and {s1:.4g} V are no integrator")
+    return VREF * s0 / (s0 - s1)
+
+
+def statics(curve, levels, values):
+    """Static transfer of the transistor runs against the model's, at every run's input.
+
+    Returns rows of (vin, transistor level, model level) in volts. The model steps start from
+    the transistor level before each transfer, so that only one transfer's error is compared.
+    """
+    def injection(vin):
+        x = vin - 0.5
+        return values["injection0"] + values["injection1"] * x + values["injection2"] * x * x
+
+    rows = []
+    for vin, start, decisions in RUNS:
+        measured = []
+        modelled = []
+        for index, d in enumerate(decisions, 1):
+            x0 = levels[start + index]
+            x1 = levels[start + index + 1]
+            target = x0 - ota_error(curve, x0) + values["gain"] * (vin - d * VREF) + injection(vin)
+            measured.append((d, x1 - x0))
+            modelled.append((d, settle(curve, target, 1 + values["gain"]) - x0))
+        rows.append((vin, static_level(measured), static_level(modelled)))
+    return rows
+
+
+def static_figures(rows):
+    """End-point INL of the transistor transfer and the model's largest error at the checked inputs, in LSB."""
+    (v_first, l_first, _), (v_last, l_last, _) = rows[0], rows[-1]
+    slope = (l_last - l_first) / (v_last - v_first)
+    inl = max(abs(level - l_first - slope * (vin - v_first)) for vin, level, _ in rows) / LSB
+    checked = {vin for vin, _, _ in CHECK_RUNS}
+    errors = [abs(model - level) / LSB for vin, level, model in rows if vin in checked]
+    if len(errors) != len(CHECK_RUNS):
+        raise FitError("statics lack a checked input")
+    return inl, max(errors)
 
 
 def parameter_file(parameters, curve):

@@ -1,37 +1,52 @@
-* front end steps with forced decisions, for the model
+* front end statics with forced decisions, for the model
 
-* Three runs of six cycles from cycle 3, 9 and 15, at vin 0.1, 0.5 and 0.9 V. Each starts with
-* cycle 0 (Ci reset and half step) and forces the decisions 0 0 0 1, 0 1 1 0 and 1 1 1 0 in
-* its next four cycles. The level after each transfer is read in the following phase 1.
-* Decisions and vin change in the phase 2 before use.
+* Nine runs of six cycles from cycle 3, at vin 0 to 1.0 V in steps of 0.125 V. Each starts with
+* cycle 0 (Ci reset and half step), forces four decisions in the cycles after it, and ends with
+* one cycle that brings the integrator back towards vcm before the next reset. The decisions
+* follow an ideal loop from the ideal start, with the fourth flipped where all four agree, so
+* that every run has a step of each sign within the integrator's normal range. The level after
+* each transfer is read in the following phase 1. Decisions and vin change in the phase 2
+* before use.
 .param vref=1.0
 .include $ROOT/benches/stimulus.spice
+.include $ROOT/spice/ft_core.spice
 .include $ROOT/benches/frontend.spice
 
 xstim avdd dvdd vin_unused vref vcm ibias clk rst_n en ft_stimulus vref={vref}
 xfe avdd 0 vin vref vcm ibias pd_n first clk dec ft_frontend
 xdrive dvdd pd_n first dec pd_pwl first_pwl dec_pwl ft_frontend_drive
 
-vin_source vin_pwl 0 pwl(0 0.1 2190n 0.1 2192n 0.5 3690n 0.5 3692n 0.9)
+vin_source vin_pwl 0 pwl(0 0.0 2190n 0.0 2192n 0.125 3690n 0.125 3692n 0.25 5190n 0.25
++ 5192n 0.375 6690n 0.375 6692n 0.5 8190n 0.5 8192n 0.625 9690n 0.625 9692n 0.75 11190n 0.75
++ 11192n 0.875 12690n 0.875 12692n 1.0)
 rvin vin_pwl vin 1k
 vpd pd_pwl 0 {dvdd}
-vfirst first_pwl 0 pwl(0 {dvdd} 1002n {dvdd} 1004n 0 2252n 0 2254n {dvdd} 2502n {dvdd} 2504n 0
-+ 3752n 0 3754n {dvdd} 4002n {dvdd} 4004n 0)
-vdec dec_pwl 0 pwl(0 0 1690n 0 1692n {dvdd} 1940n {dvdd} 1942n 0 2690n 0 2692n {dvdd}
-+ 3190n {dvdd} 3192n 0 3940n 0 3942n {dvdd} 4690n {dvdd} 4692n 0)
+vfirst first_pwl 0 pwl(0 {dvdd} 1002n {dvdd} 1004n 0
++ 2252n 0 2254n {dvdd} 2502n {dvdd} 2504n 0 3752n 0 3754n {dvdd} 4002n {dvdd} 4004n 0
++ 5252n 0 5254n {dvdd} 5502n {dvdd} 5504n 0 6752n 0 6754n {dvdd} 7002n {dvdd} 7004n 0
++ 8252n 0 8254n {dvdd} 8502n {dvdd} 8504n 0 9752n 0 9754n {dvdd} 10002n {dvdd} 10004n 0
++ 11252n 0 11254n {dvdd} 11502n {dvdd} 11504n 0 12752n 0 12754n {dvdd} 13002n {dvdd} 13004n 0)
+vdec dec_pwl 0 pwl(0 0 1690n 0 1692n {dvdd} 1940n {dvdd} 1942n 0
++ 3190n 0 3192n {dvdd} 3440n {dvdd} 3442n 0 4440n 0 4442n {dvdd} 4690n {dvdd} 4692n 0
++ 5690n 0 5692n {dvdd} 5940n {dvdd} 5942n 0 6440n 0 6442n {dvdd} 6940n {dvdd} 6942n 0
++ 7190n 0 7192n {dvdd} 7440n {dvdd} 7442n 0 7690n 0 7692n {dvdd} 7940n {dvdd} 7942n 0
++ 8440n 0 8442n {dvdd} 8690n {dvdd} 8692n 0 8940n 0 8942n {dvdd} 9190n {dvdd} 9192n 0
++ 9440n 0 9442n {dvdd} 10190n {dvdd} 10192n 0 10440n 0 10442n {dvdd} 12190n {dvdd} 12192n 0
++ 12440n 0 12442n {dvdd} 13690n {dvdd} 13692n 0 13940n 0 13942n {dvdd})
 
 .control
 set num_threads=1
 set xtrtol=7
-* The steps are read to 0.1 mV, which the default reltol does not hold at 0.9 V.
-option reltol=2e-4
-save v(xfe.out)
-tran 5n 5.1u
+* One LSB of the static transfer is 0.78 mV of step, and the default reltol moves a 0.9 V
+* node by up to 0.9 mV. doc/accuracy.rst records this run against one at half the tolerance.
+option reltol=5e-5
+save v(xfe.xcore.out)
+tran 5n 14.1u
 let cycle = 3
-while cycle <= 20
+while cycle <= 56
   let sample_time = 250n * cycle + 70n
   let level = -1
-  meas tran level find v(xfe.out) at=$&sample_time
+  meas tran level find v(xfe.xcore.out) at=$&sample_time
   echo "phase1_level $&cycle $&level"
   let cycle = cycle + 1
 end

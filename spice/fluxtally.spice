@@ -5,7 +5,8 @@
 .subckt fluxtally avdd avss dvdd dvss vin vref vcm ibias clk rst_n en
 + code7 code6 code5 code4 code3 code2 code1 code0 drdy
 
-xcore avdd avss vin vref vcm ibias core_pd_n core_first core_clk core_cmp ft_core
+* decision strap
+xcore avdd avss vin vref vcm ibias core_pd_n core_first core_clk core_cmp core_dec core_dec ft_core
 
 * receive the pins and the decision
 xbuf_clk clk dvss dvss dvdd dvdd clk_buf sky130_fd_sc_hd__buf_2

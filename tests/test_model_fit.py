@@ -147,3 +147,87 @@ def test_flat_steps_are_no_integrator():
     text = "".join(f"phase1_level {cycle} 0.9\n" for cycle in fit.LEVEL_CYCLES)
     with pytest.raises(fit.FitError, match="no integrator"):
         fit.fit(curve, fit.read_levels(text))
+
+
+# Levels recorded from a transistor run at tt (tests/cases/block_runs_tt.log)
+RECORDED = os.path.join(ROOT, "tests", "cases", "block_runs_tt.log")
+
+
+def recorded():
+    with open(RECORDED) as handle:
+        text = handle.read()
+    curve = fit.read_curve(text)
+    levels = fit.read_levels(text)
+    return curve, levels, fit.fit(curve, levels)
+
+
+def test_recorded_run_gives_the_design_ratios():
+    _, _, values = recorded()
+    # Cs/Ci and Ch/Ci are 2 and 1 units over 10, less the OTA's gain error
+    assert 0.195 < values["gain"] < 0.2
+    assert 0.095 < values["half_gain"] < 0.1
+    assert 1.5e-4 < values["injection0"] < 3e-4
+    assert abs(values["reset_level"]) < 0.5e-3
+
+
+def test_recorded_run_statics():
+    curve, levels, values = recorded()
+    rows = fit.statics(curve, levels, values)
+    assert [vin for vin, _, _ in rows] == [run[0] for run in fit.RUNS]
+    for vin, level, _ in rows:
+        assert level == pytest.approx(vin, abs=2e-3)
+    inl, error = fit.static_figures(rows)
+    assert inl < 0.1
+    assert error < 0.02
+
+
+def test_recorded_run_without_injection_misses_the_transistors():
+    curve, levels, values = recorded()
+    values = {**values, "injection0": 0.0, "injection1": 0.0, "injection2": 0.0}
+    _, error = fit.static_figures(fit.statics(curve, levels, values))
+    # q0 / k of the recorded run, about 0.27 LSB
+    assert 0.2 < error < 0.4
+
+
+def rows_with(deviations):
+    """Static rows at the runs' inputs, transistor levels bent by (vin: LSB) and the model's by (vin: LSB)."""
+    transistor, model = deviations
+    return [(vin, vin + transistor.get(vin, 0.0) * fit.LSB, vin + model.get(vin, 0.0) * fit.LSB)
+            for vin, _, _ in fit.RUNS]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_static_inl_reads_a_bow_with_its_size(sign):
+    inl, error = fit.static_figures(rows_with(({0.5: 2.0 * sign, 0.25: 0.5 * sign}, {})))
+    assert inl == pytest.approx(2.0)
+    # the model stays on the ideal line, so it misses the bent transistor level at 0.25 V
+    assert error == pytest.approx(0.5)
+
+
+def test_static_inl_removes_end_points():
+    # offset and gain errors alone leave no INL
+    rows = [(vin, 0.01 + 1.02 * vin, 0.01 + 1.02 * vin) for vin, _, _ in fit.RUNS]
+    inl, error = fit.static_figures(rows)
+    assert inl == pytest.approx(0.0, abs=1e-9)
+    assert error == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(0.3, -0.05), (-0.05, 0.3), (0.05, -0.3)])
+def test_model_error_is_the_largest_at_checked_inputs(first, second):
+    inl, error = fit.static_figures(rows_with(({}, {0.25: first, 0.75: second, 0.5: 5.0})))
+    # 0.5 V is a fit input, so its error is not counted
+    assert error == pytest.approx(max(abs(first), abs(second)))
+    assert inl == pytest.approx(0.0, abs=1e-9)
+
+
+def test_run_without_both_decisions_fails():
+    with pytest.raises(fit.FitError, match="both"):
+        fit.static_level([(0, 0.1), (0, 0.1)])
+
+
+def test_static_level_of_ideal_steps():
+    # k vin and k (vin - vref) at vin = 0.3 V
+    assert fit.static_level([(0, 0.06), (1, -0.14), (0, 0.06)]) == pytest.approx(0.3)
+    # swapped decisions step the wrong way
+    with pytest.raises(fit.FitError, match="no integrator"):
+        fit.static_level([(1, 0.06), (0, -0.14)])
