@@ -66,8 +66,9 @@ plots: all
 	$(PYTHON) benches/waveforms.py build/plots/conversion/spec/conversion/tt_vin_0.5/conversion.raw --plot doc/plots/conversion_tt.png
 	$(PYTHON) benches/wakeup_plot.py build/plots/wakeup/spec/wakeup/ss_cold/run.log doc/plots/wakeup_ss_cold.png
 
-# The model's histogram test at every corner. doc/histogram.rst records the figures with the
-# commit, also when a corner fails, and doc/plots/linearity.png draws DNL and INL against code.
+# The model's histogram test at every corner, with ideal vref and vcm sources and with the
+# datasheet's. doc/histogram.rst records the figures with the commit, also when a corner fails,
+# and doc/plots/linearity.png draws DNL and INL against code.
 CORNERS := tt ss_cold ff_hot
 
 histogram: all
@@ -79,6 +80,8 @@ histogram: all
 	    > build/histogram/$$corner.log 2>&1 || status=1; \
 	  cat build/histogram/$$corner.log; \
 	  cp build/histogram/$$corner/spec/linearity/$$corner/linearity.csv build/histogram/$$corner.csv || status=1; \
+	  $(PYTHON) model/sources.py run build/histogram/$$corner/spec/linearity/$$corner/model_parameters.txt \
+	    build/histogram/$${corner}_sources.log || status=1; \
 	done; \
 	$(PYTHON) model/record.py build/histogram doc/histogram.rst $(CORNERS) || status=1; \
 	$(PYTHON) benches/histogram.py --plot doc/plots/linearity.png $(CORNERS:%=build/histogram/%.csv) || status=1; \

@@ -20,9 +20,9 @@ MODEL = os.path.join(ROOT, "build", "model", "ft_histogram")
 HISTOGRAM = os.path.join(ROOT, "benches", "histogram.py")
 
 # datasheet limits: (resistance in Ohm, decoupling in F)
-STATED = {"vref": (10e3, 100e-12), "vcm": (10e3, 100e-12)}
+STATED = {"vref": (50e3, 10e-12), "vcm": (100e3, 10e-12)}
 
-SWEEP_RESISTANCES = (1e3, 10e3, 30e3, 100e3)
+SWEEP_RESISTANCES = (1e3, 10e3, 30e3, 50e3, 100e3)
 SWEEP_CAPACITANCES = (10e-12, 100e-12, 1e-9)
 
 
@@ -83,7 +83,7 @@ def sweep(parameters, folder):
 
 def run(parameters, log):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures = histogram(parameters, STATED, os.path.dirname(os.path.abspath(log)))
+    figures = histogram(parameters, STATED, os.path.splitext(os.path.abspath(log))[0])
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["model_cpu_s"] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     text = "".join(f"{name} = {value:.6g}\n" for name, value in figures.items())
