@@ -89,9 +89,11 @@ histogram: all
 
 # The statics at half their tolerance, and whole conversions at reltol 1e-4 and next to the
 # model's transitions, recorded with the commit in doc/accuracy.rst (not a CI gate)
+CORES ?= 8
+
 accuracy: all
 	rm -rf build/accuracy
-	$(PYTHON) model/accuracy.py build/accuracy doc/accuracy.rst
+	$(PYTHON) model/accuracy.py build/accuracy doc/accuracy.rst $(CORES)
 
 # doc/plots/CELL_layout.png: the drawn blocks as built
 layout-plots: $(DRAWN:%=doc/plots/%_layout.png)

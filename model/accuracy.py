@@ -1,6 +1,6 @@
 """Simulator accuracy record.
 
-Usage: python3 model/accuracy.py RUNS RECORD.rst
+Usage: python3 model/accuracy.py RUNS RECORD.rst [CORES]
 
 Runs the statics at every corner at the linearity bench's tolerance and at half of it, finds
 four of the model's code transitions at tt, converts 0.1 LSB either side of each on the
@@ -152,10 +152,11 @@ def write_record(path, rows):
 
 
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) not in (3, 4):
         print(__doc__.strip().splitlines()[2], file=sys.stderr)
         return 2
     runs, record = os.path.abspath(argv[1]), os.path.abspath(argv[2])
+    cores = argv[3] if len(argv) == 4 else "8"
     os.makedirs(runs, exist_ok=True)
     failures = []
     statics = []
@@ -169,20 +170,24 @@ def main(argv):
             handle.write(tight_config(text, linearity_cells(text)))
 
         # statics at both tolerances
+        corners = ",".join(CORNERS)
+        loose_statics = os.path.join(runs, "linearity")
+        half_statics = os.path.join(runs, "statics_half")
+        for config, bench, out in ((CONFIG, "linearity", loose_statics),
+                                   (tight, "statics_half", half_statics)):
+            try:
+                sim(config, bench, out, corners, "-j", cores)
+            except AccuracyError as error:
+                failures.append(str(error))
         for corner in CORNERS:
             try:
-                sim(CONFIG, "linearity", os.path.join(runs, f"linearity_{corner}"), corner)
-                sim(tight, "statics_half", os.path.join(runs, f"half_{corner}"), corner)
-                statics.append((corner,
-                                statics_figures(os.path.join(runs, f"linearity_{corner}"),
-                                                "linearity", corner),
-                                statics_figures(os.path.join(runs, f"half_{corner}"),
-                                                "statics_half", corner)))
+                statics.append((corner, statics_figures(loose_statics, "linearity", corner),
+                                statics_figures(half_statics, "statics_half", corner)))
             except AccuracyError as error:
                 failures.append(str(error))
 
         # model transitions at tt
-        parameters = os.path.join(runs, "linearity_tt", "spec", "linearity", "tt",
+        parameters = os.path.join(loose_statics, "spec", "linearity", "tt",
                                   "model_parameters.txt")
         if not os.path.exists(parameters):
             raise AccuracyError(f"no model parameters at tt ({parameters})")
@@ -194,11 +199,11 @@ def main(argv):
         expected = {vin: model_code(parameters, vin, runs) for vin in inputs}
 
         loose_out = os.path.join(runs, "conversion_loose")
-        sim(CONFIG, "conversion", loose_out, "tt", "-j", "8",
+        sim(CONFIG, "conversion", loose_out, "tt", "-j", cores,
             "--at", "vin=" + ",".join(f"{vin:.7f}" for vin in inputs + list(BENCH_INPUTS)))
         loose = dict(conversion_codes(loose_out))
         tight_out = os.path.join(runs, "conversion_tight")
-        sim(tight, "conversion", tight_out, "tt", "-j", "3",
+        sim(tight, "conversion", tight_out, "tt", "-j", cores,
             "--at", "vin=" + ",".join(f"{vin:g}" for vin in BENCH_INPUTS))
         tight_codes = dict(conversion_codes(tight_out))
 
