@@ -37,12 +37,30 @@ save v(clk) v(dec) v(inp) v(avdd)
 tran 0.2n 2.35u
 let half_vdd = 0.5 * v(avdd)[0]
 
+* A failed measure keeps its last value, so every one starts at -1 and is checked.
+let dec1_v = -1
+let dec2_v = -1
+let dec3_v = -1
+let dec4_v = -1
+let t_clk1 = -1
+let t_clk2 = -1
+let t_clk3 = -1
+let t_clk4 = -1
+let t_dec1 = -1
+let t_dec2 = -1
+let t_dec3 = -1
+let t_dec4 = -1
+
 * The decision at 250 ns presets the latch. Read the next four 20 ns after their clock edges,
 * 1 when inp is above inn.
 meas tran dec1_v find v(dec) at=770n
 meas tran dec2_v find v(dec) at=1270n
 meas tran dec3_v find v(dec) at=1770n
 meas tran dec4_v find v(dec) at=2270n
+if dec1_v = -1 or dec2_v = -1 or dec3_v = -1 or dec4_v = -1
+  echo "error: decision measure failed, no figures"
+  quit 1
+end
 let decision_errors = 0
 if dec1_v < half_vdd
   let decision_errors = decision_errors + 1
@@ -66,6 +84,14 @@ meas tran t_dec1 when v(dec)=$&half_vdd rise=1 from=700n
 meas tran t_dec2 when v(dec)=$&half_vdd fall=1 from=1200n
 meas tran t_dec3 when v(dec)=$&half_vdd rise=1 from=1700n
 meas tran t_dec4 when v(dec)=$&half_vdd fall=1 from=2200n
+if t_clk1 = -1 or t_clk2 = -1 or t_clk3 = -1 or t_clk4 = -1
+  echo "error: clock edge not found, no figures"
+  quit 1
+end
+if t_dec1 = -1 or t_dec2 = -1 or t_dec3 = -1 or t_dec4 = -1
+  echo "error: a decision edge was not found, no figures"
+  quit 1
+end
 let decide1_ns = 1e9 * (t_dec1 - t_clk1)
 let decide2_ns = 1e9 * (t_dec2 - t_clk2)
 let decide3_ns = 1e9 * (t_dec3 - t_clk3)

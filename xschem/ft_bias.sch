@@ -12,12 +12,13 @@ C {devices/opin.sym} -400 -1140 0 0 {name=p_vbn lab=vbn}
 C {devices/opin.sym} -400 -1100 0 0 {name=p_vbnc lab=vbnc}
 C {devices/opin.sym} -400 -1060 0 0 {name=p_vbp lab=vbp}
 C {devices/opin.sym} -400 -1020 0 0 {name=p_vbpc lab=vbpc}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=M1 L=0.5 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -300 0 0 {name=M1 L=0.5 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l1 sig_type=std_logic lab=pd_n}
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l2 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l3 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l4 sig_type=std_logic lab=avss}
-T {series switch, opens ibias in power-down} 90 -310 0 0 0.2 0.2 {}
+T {series switch, opens ibias in power-down. Low Vt keeps 0.2 V of overdrive at ss_cold, where
+the standard device had 0.06 V with its source on vbn; L = 0.5 um bounds the leakage off} 90 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M2 L=4 W=12.5 nf=5 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l5 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l6 sig_type=std_logic lab=vbn}
@@ -110,19 +111,3 @@ C {devices/lab_pin.sym} 2320 -330 0 1 {name=l66 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 2320 -270 0 1 {name=l67 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 2320 -300 0 1 {name=l68 sig_type=std_logic lab=avss}
 T {park switches hold every bias line off in power-down} 2000 -1000 0 0 0.2 0.2 {}
-T {estimated wire loads} 0 500 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 600 0 0 {name=Cw1 m=1 value=5f}
-C {devices/lab_pin.sym} 0 570 0 1 {name=l69 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 0 630 0 1 {name=l70 sig_type=std_logic lab=avss}
-C {devices/capa.sym} 200 600 0 0 {name=Cw2 m=1 value=5f}
-C {devices/lab_pin.sym} 200 570 0 1 {name=l71 sig_type=std_logic lab=vbnc}
-C {devices/lab_pin.sym} 200 630 0 1 {name=l72 sig_type=std_logic lab=avss}
-C {devices/capa.sym} 400 600 0 0 {name=Cw3 m=1 value=5f}
-C {devices/lab_pin.sym} 400 570 0 1 {name=l73 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 400 630 0 1 {name=l74 sig_type=std_logic lab=avss}
-C {devices/capa.sym} 600 600 0 0 {name=Cw4 m=1 value=5f}
-C {devices/lab_pin.sym} 600 570 0 1 {name=l75 sig_type=std_logic lab=vbpc}
-C {devices/lab_pin.sym} 600 630 0 1 {name=l76 sig_type=std_logic lab=avss}
-C {devices/capa.sym} 800 600 0 0 {name=Cw5 m=1 value=5f}
-C {devices/lab_pin.sym} 800 570 0 1 {name=l77 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 800 630 0 1 {name=l78 sig_type=std_logic lab=avss}

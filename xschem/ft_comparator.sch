@@ -73,25 +73,25 @@ C {devices/lab_pin.sym} 1040 370 2 0 {name=l66 lab=ckg}
 C {devices/lab_pin.sym} 1000 340 0 0 {name=l67 lab=inn}
 C {devices/lab_pin.sym} 1040 340 2 0 {name=l68 lab=avss}
 T {matched to MK1} 960 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 340 0 0 {name=M3 L=0.15 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 340 0 0 {name=M3 L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 310 2 0 {name=l71 lab=outn}
 C {devices/lab_pin.sym} 1340 370 2 0 {name=l72 lab=x1}
 C {devices/lab_pin.sym} 1300 340 0 0 {name=l73 lab=outp}
 C {devices/lab_pin.sym} 1340 340 2 0 {name=l74 lab=avss}
-T {regeneration, small for low C} 1260 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1620 340 0 0 {name=M4 L=0.15 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {regeneration, 2 um against the wiring drawn on x1 and outn} 1260 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1620 340 0 0 {name=M4 L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1640 310 2 0 {name=l77 lab=outp}
 C {devices/lab_pin.sym} 1640 370 2 0 {name=l78 lab=x2}
 C {devices/lab_pin.sym} 1600 340 0 0 {name=l79 lab=outn}
 C {devices/lab_pin.sym} 1640 340 2 0 {name=l80 lab=avss}
 T {matched to M3} 1560 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 120 560 0 0 {name=M5 L=0.25 W=0.6 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 120 560 0 0 {name=M5 L=0.25 W=1.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 140 590 2 0 {name=l83 lab=outn}
 C {devices/lab_pin.sym} 140 530 2 0 {name=l84 lab=avdd}
 C {devices/lab_pin.sym} 100 560 0 0 {name=l85 lab=outp}
 C {devices/lab_pin.sym} 140 560 2 0 {name=l86 lab=avdd}
-T {regeneration pull-up} 60 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 560 0 0 {name=M6 L=0.25 W=0.6 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {regeneration pull-up, widened with M3} 60 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 560 0 0 {name=M6 L=0.25 W=1.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 590 2 0 {name=l89 lab=outp}
 C {devices/lab_pin.sym} 440 530 2 0 {name=l90 lab=avdd}
 C {devices/lab_pin.sym} 400 560 0 0 {name=l91 lab=outn}
@@ -134,12 +134,12 @@ C {devices/lab_pin.sym} 400 780 0 0 {name=l127 lab=ckg}
 C {devices/lab_pin.sym} 440 780 2 0 {name=l128 lab=avdd}
 T {matched to MR3} 360 830 0 0 0.2 0.2 {}
 T {Output stage buffers, equal and state independent loads on outn and outp to avoid hysteresis} 0 1000 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 120 1120 0 0 {name=MB1 L=0.25 W=0.6 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 120 1120 0 0 {name=MB1 L=0.25 W=1.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 140 1150 2 0 {name=l132 lab=set}
 C {devices/lab_pin.sym} 140 1090 2 0 {name=l133 lab=avdd}
 C {devices/lab_pin.sym} 100 1120 0 0 {name=l134 lab=outn}
 C {devices/lab_pin.sym} 140 1120 2 0 {name=l135 lab=avdd}
-T {same NAND on both sides} 60 1170 0 0 0.2 0.2 {}
+T {same NAND on both sides, 1.5 um pull-up into the drawn set wiring} 60 1170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 1120 0 0 {name=MB2 L=0.25 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 1150 2 0 {name=l138 lab=set}
 C {devices/lab_pin.sym} 440 1090 2 0 {name=l139 lab=avdd}
@@ -158,7 +158,7 @@ C {devices/lab_pin.sym} 1040 1150 2 0 {name=l151 lab=avss}
 C {devices/lab_pin.sym} 1000 1120 0 0 {name=l152 lab=avdd}
 C {devices/lab_pin.sym} 1040 1120 2 0 {name=l153 lab=avss}
 T {tied on, mirrors MB8} 960 1170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1320 1120 0 0 {name=MB5 L=0.25 W=0.6 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1320 1120 0 0 {name=MB5 L=0.25 W=1.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 1150 2 0 {name=l156 lab=reset}
 C {devices/lab_pin.sym} 1340 1090 2 0 {name=l157 lab=avdd}
 C {devices/lab_pin.sym} 1300 1120 0 0 {name=l158 lab=outp}
@@ -244,28 +244,3 @@ C {devices/lab_pin.sym} 440 2210 2 0 {name=l237 lab=avdd}
 C {devices/lab_pin.sym} 400 2240 0 0 {name=l238 lab=qb}
 C {devices/lab_pin.sym} 440 2240 2 0 {name=l239 lab=avdd}
 T {twice the NMOS} 360 2290 0 0 0.2 0.2 {}
-T {Estimated wire loads} 0 2460 0 0 0.4 0.4 {}
-C {devices/capa.sym} 120 2580 0 0 {name=Cw1 m=1 value=3f}
-C {devices/lab_pin.sym} 120 2550 0 0 {name=l243 lab=inp}
-C {devices/lab_pin.sym} 120 2610 0 0 {name=l244 lab=avss}
-T {estimated wire load} 60 2630 0 0 0.2 0.2 {}
-C {devices/capa.sym} 420 2580 0 0 {name=Cw2 m=1 value=3f}
-C {devices/lab_pin.sym} 420 2550 0 0 {name=l247 lab=inn}
-C {devices/lab_pin.sym} 420 2610 0 0 {name=l248 lab=avss}
-T {estimated wire load} 360 2630 0 0 0.2 0.2 {}
-C {devices/capa.sym} 720 2580 0 0 {name=Cw3 m=1 value=2f}
-C {devices/lab_pin.sym} 720 2550 0 0 {name=l251 lab=ckg}
-C {devices/lab_pin.sym} 720 2610 0 0 {name=l252 lab=avss}
-T {estimated wire load} 660 2630 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1020 2580 0 0 {name=Cw4 m=1 value=1f}
-C {devices/lab_pin.sym} 1020 2550 0 0 {name=l255 lab=outn}
-C {devices/lab_pin.sym} 1020 2610 0 0 {name=l256 lab=avss}
-T {estimated wire load} 960 2630 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1320 2580 0 0 {name=Cw5 m=1 value=1f}
-C {devices/lab_pin.sym} 1320 2550 0 0 {name=l259 lab=outp}
-C {devices/lab_pin.sym} 1320 2610 0 0 {name=l260 lab=avss}
-T {estimated wire load} 1260 2630 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1620 2580 0 0 {name=Cw6 m=1 value=2f}
-C {devices/lab_pin.sym} 1620 2550 0 0 {name=l263 lab=dec}
-C {devices/lab_pin.sym} 1620 2610 0 0 {name=l264 lab=avss}
-T {estimated wire load} 1560 2630 0 0 0.2 0.2 {}
