@@ -8,7 +8,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 
-.PHONY: all netlist layout cosim model histogram accuracy test conversion signoff plots layout-plots simcost crossings schematics clean
+.PHONY: all netlist layout cosim model histogram accuracy sources test conversion signoff plots layout-plots simcost crossings schematics clean
 
 all: netlist layout cosim model
 
@@ -90,6 +90,14 @@ histogram: all
 # The statics at half their tolerance, and whole conversions at reltol 1e-4 and next to the
 # model's transitions, recorded with the commit in doc/accuracy.rst (not a CI gate)
 CORES ?= 8
+
+# The model's INL against the source resistance and decoupling of vref and vcm at tt, recorded
+# in doc/sources.rst (not a CI gate)
+sources: all
+	rm -rf build/sources
+	signoff sim signoff/fluxtally.toml linearity --corner tt --out build/sources/tt
+	$(PYTHON) model/sources.py sweep build/sources/tt/spec/linearity/tt/model_parameters.txt \
+	  doc/sources.rst $(CORES)
 
 accuracy: all
 	rm -rf build/accuracy
