@@ -24,10 +24,15 @@ proc via3 {x y} {
     rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
 }
 
-proc pin {net layer x0 y0 x1 y1} {
+proc via4 {x y} {
+    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+}
+
+# Port label, numbered when an index is given
+proc pin {net layer x0 y0 x1 y1 {index ""}} {
     box values ${x0}um ${y0}um ${x1}um ${y1}um
     label $net c $layer
-    port make
+    port make {*}$index
 }
 
 # Refuse nets that come within 0.3 um on a shared track
@@ -40,4 +45,13 @@ proc claim {track net x0 x1} {
         }
     }
     lappend claimed($track) $net $x0 $x1
+}
+
+# Substrate or well tap strip (psd or nsd) with its contacts up to metal 1
+proc tap {type x0 y0 x1 y1} {
+    rect $type $x0 $y0 $x1 $y1
+    rect [dict get {psd psc nsd nsc} $type] [expr {$x0 + 0.12}] [expr {$y0 + 0.12}] [expr {$x1 - 0.12}] [expr {$y1 - 0.12}]
+    rect li [expr {$x0 + 0.04}] [expr {$y0 + 0.12}] [expr {$x1 - 0.04}] [expr {$y1 - 0.12}]
+    rect mcon [expr {$x0 + 0.12}] [expr {$y0 + 0.12}] [expr {$x1 - 0.12}] [expr {$y1 - 0.12}]
+    rect m1 [expr {$x0 + 0.025}] [expr {$y0 + 0.025}] [expr {$x1 - 0.025}] [expr {$y1 - 0.025}]
 }

@@ -1,31 +1,13 @@
 # ft_caparray layout
 
-# Open the top cell
 drc off
 load ft_caparray
+units microns
+box 0 0 0 0
 
-# Set the unit pitch
-# Columns keep 0.05 um more than Magic's capm.11 (1.34 um from a capacitor to its neighbour's bottom plate).
-# Rows leave a metal4 channel of 1.37 um between the units for one strap.
-set pitch_x 7.90
-set pitch_y 6.50
+source [file join [file dirname [info script]] draw.tcl]
 
-# Record the generated unit's geometry
-# The unit is not centred on its origin, because its bottom-plate via3 column sits on the right.
-set plate_x 3.355
-set plate_y 2.625
-set top_right 1.50
-set top_y 2.23
-set top_mid -0.73
-set column_left 2.855
-set column_right 3.335
-set column_y 2.565
-
-# Size the via4 cuts
-# Magic draws a via4 with its metal4 enclosure, so 1.18 um is the smallest.
-set via4_half 0.59
-
-# Define the floor plan, south row first
+# Floor plan, south row first
 # Ci = I, Cs = S, Ch = H and dummies = D
 set plan {
     {D D D D D D D}
@@ -34,161 +16,254 @@ set plan {
     {D I I I I I D}
     {D D D D D D D}
 }
-set columns 7
-set rows 5
+set planned {I 10 S 2 H 1 D 22}
 
-# Locate a unit's origin
-proc unit_x {col} { return [expr {$col * $::pitch_x}] }
-proc unit_y {row} { return [expr {$row * $::pitch_y}] }
+# Set the unit pitch
+# Columns keep 0.05 um more than Magic's capm.11 (1.34 um from a capacitor to its neighbour's bottom plate).
+set pitch_x 7.90
+set pitch_y 6.50
 
-# Paint a rectangle in microns
-proc rect {layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
+# Record the generated unit's boxes about the centre of its bottom plate
+# The unit is not centred on its capacitor, because its bottom-plate via3 column sits on the right.
+set unit_boxes {
+    m3     {-3.355 -2.625 3.355 2.625}
+    capm   {-3.155 -2.425 1.695 2.425}
+    top    {-2.960 -2.230 1.500 2.230}
+    column { 2.855 -2.565 3.335 2.565}
+}
+lassign [dict get $unit_boxes m3] - - plate_x plate_y
+lassign [dict get $unit_boxes top] top_left - top_right top_y
+lassign [dict get $unit_boxes column] column_left - column_right column_y
+set top_mid [expr {($top_left + $top_right) / 2.0}]
+
+# Keep the avss grid on metal 4 this far from the units
+set grid_space 0.4
+
+proc unit_x {col} { expr {$col * $::pitch_x} }
+proc unit_y {row} { expr {$row * $::pitch_y} }
+
+# Check the plan against the schematic's units
+set rows [llength $plan]
+set columns [llength [lindex $plan 0]]
+array set count {I 0 S 0 H 0 D 0}
+for {set row 0} {$row < $rows} {incr row} {
+    if {[llength [lindex $plan $row]] != $columns} {
+        error "ft_caparray: row $row of the plan has [llength [lindex $plan $row]] units, not $columns"
+    }
+    for {set col 0} {$col < $columns} {incr col} {
+        set role [lindex $plan $row $col]
+        if {![info exists count($role)]} {
+            error "ft_caparray: unknown unit $role at row $row, column $col"
+        }
+        set edge [expr {$row == 0 || $row == $rows - 1 || $col == 0 || $col == $columns - 1}]
+        if {$edge && $role ne "D"} {
+            error "ft_caparray: the dummy ring holds $role at row $row, column $col"
+        }
+        incr count($role)
+        lappend units_of($role,$row) $col
+    }
+}
+foreach {role number} $planned {
+    if {$count($role) != $number} {
+        error "ft_caparray: the plan has $count($role) units $role where $number are expected"
+    }
 }
 
-# Place a port label on a rectangle
-proc pin {name index layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $name c $layer
-    port make $index
+# Sort the rows into Ci rows and the one Cs and Ch row
+set ci_rows {}
+set cs_row ""
+for {set row 0} {$row < $rows} {incr row} {
+    set has_cs [info exists units_of(S,$row)]
+    set has_ch [info exists units_of(H,$row)]
+    if {[info exists units_of(I,$row)]} {
+        if {$has_cs || $has_ch} {
+            error "ft_caparray: row $row holds Ci with Cs or Ch, which need straps of their own"
+        }
+        lappend ci_rows $row
+    } elseif {$has_cs || $has_ch} {
+        if {$cs_row ne "" || !($has_cs && $has_ch)} {
+            error "ft_caparray: Cs and Ch must share one row"
+        }
+        set cs_row $row
+    }
+}
+puts "ft_caparray: plan of $rows x $columns units, Ci in rows $ci_rows, Cs and Ch in row $cs_row"
+
+# Compare one placed unit with the recorded boxes
+proc check_unit {name ux uy} {
+    set windows [list m3 m3 -3.4 3.4 capm capm -3.4 3.4 top m4 -3.4 2.2 column m4 2.2 3.4]
+    foreach {part layer left right} $windows {
+        select clear
+        box values [expr {$ux + $left}]um [expr {$uy - 2.7}]um [expr {$ux + $right}]um [expr {$uy + 2.7}]um
+        select area $layer
+        set found [select bbox]
+        foreach have $found want [dict get $::unit_boxes $part] offset [list $ux $uy $ux $uy] {
+            if {abs($have - $want - $offset) > 0.001} {
+                error "ft_caparray: $name $part is at $found, expected [dict get $::unit_boxes $part] about ($ux, $uy)"
+            }
+        }
+    }
+    select clear
 }
 
 # Place every unit from the kit's generator
-array set count {I 0 S 0 H 0 D 0}
 array set prefix {I CI S CS H CH D CD}
+array set placed {I 0 S 0 H 0 D 0}
 for {set row 0} {$row < $rows} {incr row} {
     for {set col 0} {$col < $columns} {incr col} {
-        set kind [lindex $plan $row $col]
-        incr count($kind)
-        set x [expr {[unit_x $col] - $plate_x}]
-        set y [expr {[unit_y $row] - $plate_y}]
-        box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $prefix($kind)$count($kind) w 4.85 l 4.85
+        set role [lindex $plan $row $col]
+        set name $prefix($role)[incr placed($role)]
+        set ux [unit_x $col]
+        set uy [unit_y $row]
+        box values [expr {$ux - $plate_x}]um [expr {$uy - $plate_y}]um [expr {$ux - $plate_x}]um [expr {$uy - $plate_y}]um
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 4.85 l 4.85
+        check_unit $name $ux $uy
     }
 }
-puts "ft_caparray: placed $count(S) Cs, $count(H) Ch, $count(I) Ci and $count(D) dummy units"
+puts "ft_caparray: placed $placed(S) Cs, $placed(H) Ch, $placed(I) Ci and $placed(D) dummy units"
 
-# Find the array's edges
+# Find the array's edges and the cell's, outside the tap ring
 set west [expr {[unit_x 0] - $plate_x}]
-set east [expr {[unit_x 6] + $plate_x}]
+set east [expr {[unit_x [expr {$columns - 1}]] + $plate_x}]
 set south [expr {[unit_y 0] - $plate_y}]
-set north [expr {[unit_y 4] + $plate_y}]
+set north [expr {[unit_y [expr {$rows - 1}]] + $plate_y}]
+set ring_gap 0.6
+set ring_width 0.6
+set edge [expr {$ring_gap + $ring_width}]
 
-# Strap the Ci top plates on metal5
-foreach row {1 3} {
+# Strap the Ci top plates on metal 5, one strap a row, joined over the west column
+# Each strap runs past the bottom-plate column of its last unit, so that every Ci unit,
+# like every Cs unit, has its own column under its top-plate strap.
+set spine_x [expr {[unit_x 0] + $top_mid}]
+foreach row $ci_rows {
     set y [unit_y $row]
-    for {set col 1} {$col <= 5} {incr col} {
-        set x [expr {[unit_x $col] + $top_mid}]
-        rect via4 [expr {$x - $via4_half}] [expr {$y - $via4_half}] \
-            [expr {$x + $via4_half}] [expr {$y + $via4_half}]
+    foreach col $units_of(I,$row) {
+        via4 [expr {[unit_x $col] + $top_mid}] $y
     }
-    rect metal5 [expr {[unit_x 0] + $top_mid - 0.8}] [expr {$y - 0.8}] \
-        [expr {[unit_x 5] + $top_mid + 0.8}] [expr {$y + 0.8}]
+    set end [expr {[unit_x [lindex $units_of(I,$row) end]] + $column_right + $grid_space}]
+    rect m5 [expr {$spine_x - 0.8}] [expr {$y - 0.8}] $end [expr {$y + 0.8}]
 }
+set sum_y0 [expr {[unit_y [lindex $ci_rows 0]] - 0.8}]
+set sum_y1 [expr {[unit_y [lindex $ci_rows end]] + 0.8}]
+rect m5 [expr {$spine_x - 0.8}] $sum_y0 [expr {$spine_x + 0.8}] $sum_y1
 
-# Join both sum straps over the west dummy column
-set sum_x1 [expr {[unit_x 0] + $top_mid - 0.8}]
-set sum_x2 [expr {[unit_x 0] + $top_mid + 0.8}]
-rect metal5 $sum_x1 [expr {[unit_y 1] - 0.8}] $sum_x2 [expr {[unit_y 3] + 0.8}]
-
-# Run every Ci bottom-plate column into its outer channel
-# Row 1 reaches the channel to the south and row 3 the one to the north, so each unit gets the same stub.
-foreach row {1 3} side {-1 1} {
-    set channel [expr {[unit_y $row] + $side * $pitch_y / 2.0}]
-    for {set col 1} {$col <= 5} {incr col} {
-        set x [unit_x $col]
-        rect metal4 [expr {$x + $column_left}] [expr {[unit_y $row] + $side * $column_y}] \
-            [expr {$x + $column_right}] [expr {$channel - $side * 0.25}]
-    }
-    rect metal4 [expr {$west - 0.6}] [expr {$channel - 0.25}] \
-        [expr {[unit_x 5] + $column_right}] [expr {$channel + 0.25}]
-}
-
-# Join both out straps outside the west dummy column
-set out_x1 [expr {$west - 0.6}]
-set out_x2 [expr {$west - 0.1}]
-rect metal4 $out_x1 [expr {[unit_y 0] + $pitch_y / 2.0 - 0.25}] \
-    $out_x2 [expr {[unit_y 3] + $pitch_y / 2.0 + 0.25}]
-
-# Strap the Cs top plates on metal5 to the east edge
-set y [unit_y 2]
-foreach col {2 4} {
-    set x [expr {[unit_x $col] + $top_mid}]
-    rect via4 [expr {$x - $via4_half}] [expr {$y - $via4_half}] \
-        [expr {$x + $via4_half}] [expr {$y + $via4_half}]
-}
-rect metal5 [expr {[unit_x 2] + $top_mid - 0.8}] [expr {$y - 0.8}] $east [expr {$y + 0.8}]
-
-# Take the Ch top plate north into its channel and east on metal4
-# The cso strap covers the middle row on metal5, so cho leaves on metal4.
-set x [expr {[unit_x 3] + $top_mid}]
-set channel [expr {[unit_y 2] + $pitch_y / 2.0}]
-rect metal4 [expr {$x - 0.25}] [expr {$y + $top_y - 0.2}] [expr {$x + 0.25}] $channel
-rect metal4 [expr {$x - 0.25}] [expr {$channel - 0.25}] $east [expr {$channel + 0.25}]
-
-# Drop the Cs and Ch bottom plates to metal2 straps under the middle row
-# The input plates run under their own row and the dummies beside it, away from the metal5 sum straps.
+# Drop the Ci bottom plates to a metal 2 strap under each row, joined under the west column
 # Each via2 sits between the capacitor and the via3 column, 0.35 um clear of capm (capm.8 asks 0.1 um).
-set csi_y [expr {[unit_y 2] - 1.0}]
-set chi_y [expr {[unit_y 2] + 1.0}]
-foreach col {2 4 3} y [list $csi_y $csi_y $chi_y] {
-    set x [unit_x $col]
-    rect via2 [expr {$x + 2.05}] [expr {$y - 0.25}] [expr {$x + 2.55}] [expr {$y + 0.25}]
+set out_x [expr {[unit_x 0] - 1.5}]
+foreach row $ci_rows {
+    set y [unit_y $row]
+    foreach col $units_of(I,$row) {
+        set x [unit_x $col]
+        rect via2 [expr {$x + 2.05}] [expr {$y - 0.25}] [expr {$x + 2.55}] [expr {$y + 0.25}]
+    }
+    set end [expr {[unit_x [lindex $units_of(I,$row) end]] + 2.6}]
+    rect m2 [expr {$out_x - 0.25}] [expr {$y - 0.25}] $end [expr {$y + 0.25}]
 }
-rect metal2 [expr {[unit_x 2] + 2.0}] [expr {$csi_y - 0.25}] $east [expr {$csi_y + 0.25}]
-rect metal2 [expr {[unit_x 3] + 2.0}] [expr {$chi_y - 0.25}] $east [expr {$chi_y + 0.25}]
+rect m2 [expr {$out_x - 0.25}] [expr {[unit_y [lindex $ci_rows 0]] - 0.25}] \
+    [expr {$out_x + 0.25}] [expr {[unit_y [lindex $ci_rows end]] + 0.25}]
+set out_y [unit_y $cs_row]
+rect m2 [expr {$west - $edge}] [expr {$out_y - 0.25}] $out_x [expr {$out_y + 0.25}]
 
-# Short both plates of every dummy on metal4
+# Strap Cs and Ch east to the edge, top plates on metal 5 and bottom plates on metal 2
+# Cs takes the south half of the row and Ch the north half, each plate strap over its own
+# bottom-plate strap.
+set y [unit_y $cs_row]
+foreach role {S H} top_net {cso cho} bottom_net {csi chi} offset {-1.6 1.6} {
+    set ty [expr {$y + $offset}]
+    foreach col $units_of($role,$cs_row) {
+        set x [unit_x $col]
+        via4 [expr {$x + $top_mid}] $ty
+        rect via2 [expr {$x + 2.05}] [expr {$ty - 0.25}] [expr {$x + 2.55}] [expr {$ty + 0.25}]
+    }
+    set first [unit_x [lindex $units_of($role,$cs_row) 0]]
+    rect m5 [expr {$first + $top_mid - 0.8}] [expr {$ty - 0.8}] [expr {$east + $edge}] [expr {$ty + 0.8}]
+    rect m2 [expr {$first + 2.0}] [expr {$ty - 0.25}] [expr {$east + $edge}] [expr {$ty + 0.25}]
+    set strap_y($top_net) $ty
+    set strap_y($bottom_net) $ty
+}
+puts "ft_caparray: strapped sum, out, cso, cho, csi and chi from the plan"
+
+# Lay the avss grid on metal 4 in every column gap and row channel
+# The grid keeps each unit's top plate off its neighbour's bottom-plate column and off the
+# straps, so that Cs and Ci units see the same surroundings.
+for {set col 0} {$col < $columns - 1} {incr col} {
+    set x0 [expr {[unit_x $col] + $column_right + $grid_space}]
+    set x1 [expr {[unit_x [expr {$col + 1}]] + $top_left - $grid_space}]
+    rect m4 $x0 $south $x1 $north
+    set gap_x($col) $x0
+}
+for {set row 0} {$row < $rows - 1} {incr row} {
+    set y0 [expr {[unit_y $row] + $column_y + $grid_space}]
+    set y1 [expr {[unit_y [expr {$row + 1}]] - $column_y - $grid_space}]
+    rect m4 $west $y0 $east $y1
+}
+
+# Short both plates of every dummy on metal 4 and tie it to the grid beside it
 for {set row 0} {$row < $rows} {incr row} {
     for {set col 0} {$col < $columns} {incr col} {
         if {[lindex $plan $row $col] ne "D"} continue
         set x [unit_x $col]
         set y [unit_y $row]
-        rect metal4 [expr {$x + $top_right - 0.1}] [expr {$y - $top_y}] \
-            [expr {$x + $column_left + 0.1}] [expr {$y + $top_y}]
+        rect m4 [expr {$x + $top_right - 0.1}] [expr {$y - $top_y}] [expr {$x + $column_left + 0.1}] [expr {$y + $top_y}]
+        if {$col < $columns - 1} {
+            rect m4 [expr {$x + $column_right - 0.1}] [expr {$y - 1.0}] [expr {$gap_x($col) + 0.1}] [expr {$y + 1.0}]
+        } else {
+            rect m4 [expr {$x + $top_left - $grid_space - 0.1}] [expr {$y - 1.0}] [expr {$x + $top_left + 0.1}] [expr {$y + 1.0}]
+        }
     }
 }
 
-# Join the dummy bottom plates around the ring on metal3
-for {set col 0} {$col < $columns - 1} {incr col} {
-    foreach row {0 4} {
-        set y [unit_y $row]
-        rect metal3 [expr {[unit_x $col] + $plate_x}] [expr {$y - $plate_y}] \
-            [expr {[unit_x [expr {$col + 1}]] - $plate_x}] [expr {$y + $plate_y}]
-    }
-}
-for {set row 0} {$row < $rows - 1} {incr row} {
-    foreach col {0 6} {
+# Join neighbouring dummy bottom plates on metal 3
+for {set row 0} {$row < $rows} {incr row} {
+    for {set col 0} {$col < $columns} {incr col} {
+        if {[lindex $plan $row $col] ne "D"} continue
         set x [unit_x $col]
-        rect metal3 [expr {$x - $plate_x}] [expr {[unit_y $row] + $plate_y}] \
-            [expr {$x + $plate_x}] [expr {[unit_y [expr {$row + 1}]] - $plate_y}]
+        set y [unit_y $row]
+        if {$col < $columns - 1 && [lindex $plan $row [expr {$col + 1}]] eq "D"} {
+            rect m3 [expr {$x + $plate_x}] [expr {$y - $plate_y}] [expr {[unit_x [expr {$col + 1}]] - $plate_x}] [expr {$y + $plate_y}]
+        }
+        if {$row < $rows - 1 && [lindex $plan [expr {$row + 1}] $col] eq "D"} {
+            rect m3 [expr {$x - $plate_x}] [expr {$y + $plate_y}] [expr {$x + $plate_x}] [expr {[unit_y [expr {$row + 1}]] - $plate_y}]
+        }
     }
 }
 
-# Join the two core dummies to the ring
-set y [unit_y 2]
-foreach col {0 5} {
-    rect metal3 [expr {[unit_x $col] + $plate_x}] [expr {$y - $plate_y}] \
-        [expr {[unit_x [expr {$col + 1}]] - $plate_x}] [expr {$y + $plate_y}]
+# Tie the substrate with a p-tap ring around the dummy ring
+set x0 [expr {$west - $edge}]
+set y0 [expr {$south - $edge}]
+set x1 [expr {$east + $edge}]
+set y1 [expr {$north + $edge}]
+tap psd $x0 $y0 $x1 [expr {$y0 + $ring_width}]
+tap psd $x0 [expr {$y1 - $ring_width}] $x1 $y1
+tap psd $x0 $y0 [expr {$x0 + $ring_width}] $y1
+tap psd [expr {$x1 - $ring_width}] $y0 $x1 $y1
+
+# Join the ring to the corner dummies through metal 3
+set half [expr {$ring_width / 2.0}]
+foreach cx [list [expr {$x0 + $half}] [expr {$x1 - $half}]] side {1 -1} {
+    foreach cy [list [expr {$y0 + $half}] [expr {$y1 - $half}]] rise {1 -1} {
+        via1 $cx $cy
+        via2 $cx $cy
+        set inner_x [expr {$cx + $side * ($edge + 1.0)}]
+        set inner_y [expr {$cy + $rise * ($edge + 1.0)}]
+        rect m3 [expr {min($cx, $inner_x) - 0.2}] [expr {min($cy, $inner_y) - 0.2}] \
+            [expr {max($cx, $inner_x) + 0.2}] [expr {max($cy, $inner_y) + 0.2}]
+    }
 }
-puts "ft_caparray: wired sum, out, cso, cho, csi, chi and avss"
+puts "ft_caparray: tied the dummies, the avss grid and the tap ring"
 
 # Label the ports
-set y [unit_y 2]
-pin csi 1 metal2 [expr {$east - 0.5}] [expr {$csi_y - 0.25}] $east [expr {$csi_y + 0.25}]
-pin cso 2 metal5 [expr {$east - 1.6}] [expr {$y - 0.8}] $east [expr {$y + 0.8}]
-pin chi 3 metal2 [expr {$east - 0.5}] [expr {$chi_y - 0.25}] $east [expr {$chi_y + 0.25}]
-pin cho 4 metal4 [expr {$east - 0.5}] [expr {$channel - 0.25}] $east [expr {$channel + 0.25}]
-pin sum 5 metal5 $sum_x1 [expr {$y - 0.8}] $sum_x2 [expr {$y + 0.8}]
-pin out 6 metal4 $out_x1 [expr {$y - 0.25}] $out_x2 [expr {$y + 0.25}]
-pin avss 7 metal3 [expr {[unit_x 0] + $plate_x}] [expr {[unit_y 0] - 0.25}] \
-    [expr {[unit_x 1] - $plate_x}] [expr {[unit_y 0] + 0.25}]
+set y [unit_y $cs_row]
+pin csi m2 [expr {$x1 - 0.5}] [expr {$strap_y(csi) - 0.25}] $x1 [expr {$strap_y(csi) + 0.25}] 1
+pin cso m5 [expr {$x1 - 1.6}] [expr {$strap_y(cso) - 0.8}] $x1 [expr {$strap_y(cso) + 0.8}] 2
+pin chi m2 [expr {$x1 - 0.5}] [expr {$strap_y(chi) - 0.25}] $x1 [expr {$strap_y(chi) + 0.25}] 3
+pin cho m5 [expr {$x1 - 1.6}] [expr {$strap_y(cho) - 0.8}] $x1 [expr {$strap_y(cho) + 0.8}] 4
+pin sum m5 [expr {$spine_x - 0.8}] [expr {$y - 0.8}] [expr {$spine_x + 0.8}] [expr {$y + 0.8}] 5
+pin out m2 $x0 [expr {$out_y - 0.25}] [expr {$x0 + 0.5}] [expr {$out_y + 0.25}] 6
+pin avss m1 [expr {$x0 + 1.5}] [expr {$y0 + 0.1}] [expr {$x0 + 2.5}] [expr {$y0 + $ring_width - 0.1}] 7
 
 # Write the layout
-set width [expr {$east - $out_x1}]
-set height [expr {$north - $south}]
-puts [format "ft_caparray: %.3f x %.3f um" $width $height]
+puts [format "ft_caparray: %.3f x %.3f um" [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
 gds write ft_caparray.gds
 puts "ft_caparray: wrote ft_caparray.gds"
 quit -noprompt
