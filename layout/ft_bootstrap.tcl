@@ -6,42 +6,58 @@ box 0 0 0 0
 
 source [file join [file dirname [info script]] draw.tcl]
 
-# Device row, left to right, with the gate net's devices together
+# Device row, left to right: MFC apart in its avdd well, the three PMOS on top in one
+# well with one n-tap ring, and the xg pull-downs right beside them
 # name, model, w, l, gate, left and right source/drain, body
 set devices {
-    MGD nfet_01v8     0.5  0.15 phi1_b avss gm   avss
-    MGP nfet_01v8     1.0  0.15 avdd   gm   gate avss
-    MTG pfet_01v8     0.42 0.5  xg     gate top  top
-    MCH pfet_01v8     1.5  0.15 gate   avdd top  top
+    MFC pfet_01v8     1.0  0.5  phi1_b avdd ft   avdd
+    MGD nfet_01v8     0.42 0.15 phi1_b avss gm   avss
+    MGP nfet_01v8     1.0  0.15 ft     gm   gate avss
+    MFT pfet_01v8_hvt 0.42 0.15 gate   ft   top  top
+    MTG pfet_01v8     0.42 0.5  xg     top  gate top
     MXP pfet_01v8     0.42 0.5  gate   top  xg   top
-    MSW nfet_01v8     1.0  0.15 gate   vs   vin  avss
-    MBI nfet_01v8     1.0  0.15 gate   vin  bot  avss
-    MBG nfet_01v8     1.0  0.15 phi1_b bot  avss avss
-    MXB nfet_01v8_lvt 1.0  0.15 pd_n   bot  xm   avss
-    MXA nfet_01v8_lvt 1.0  0.15 phi1   xm   xg   avss
+    MXA nfet_01v8_lvt 1.0  0.15 phi1   xg   bot  avss
+    MXG nfet_01v8     0.42 0.15 gate   bot  xg   avss
+    MBG nfet_01v8     1.0  0.15 phi1_b avss bot  avss
+    MBI nfet_01v8_lvt 1.0  0.15 gate   bot  vin  avss
+    MSW nfet_01v8     1.0  0.15 gate   vin  vs   avss
 }
 
-# Lower tracks, counted down from the row, with their widths
-set track_of {gm 1 top 1 vin 1 xm 1 gate 2 bot 2 avdd 3 vs 3 xg 4 avss 5}
-set track_width {1 0.3 2 0.3 3 0.3 4 0.3 5 0.5}
+# The devices of the shared well, and MTG, whose gate xg is taken from its lower poly
+# pad straight down to the xg track
+set shared {MFT MTG MXP}
+set gate_below {MTG}
 
-# Upper tracks for the wired gates, counted up from the row
-set gate_track_of {gate 1 avdd 2 xg 3 phi1_b 4}
+# Lower tracks, counted down from the row, with their widths. The gate drains of MGP
+# and MTG each have a short stub to their link, so gate keeps one bus above the row.
+set track_of {stub_mgp 1 top 1 vs 1 ft 2 stub_mtg 2 bot 2 gm 3 xg 3 avdd 3 vin 3 avss 4}
+set track_width {1 0.3 2 0.3 3 0.3 4 0.5}
+set stub_of {MGP stub_mgp MTG stub_mtg}
 
-# Nets that cross the row, in the gap after the device of that number
-set links {gate 2 avdd 3 xg 4}
+# Upper tracks, counted up from the row
+set gate_track_of {gate 1 ft 2 phi1_b 3}
 
-# Place devices
+# Links between a lower and an upper track, in the gap after the named device
+set links {stub_mgp MGP gate stub_mtg MTG gate ft MFC ft}
+
+# Place devices. The shared well gets room for its ring on both sides.
 set gap 0.35
+set ring_room 0.6
 set x 0
 set half_height 0
 set pins {}
 set gates {}
-set gap_x {}
+set previous ""
 foreach {name model w l gate left right body} $devices {
+    set in_well [expr {$name in $shared}]
+    if {$in_well && !($previous in $shared)} {
+        set x [expr {$x + $ring_room}]
+        set well_left $x
+    }
+    set guard [expr {$in_well ? 0 : 1}]
     box values ${x}um 0um ${x}um 0um
     magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf 1 \
-        botc 1 viagate 0 viagl 100
+        guard $guard botc 1 viagate 0 viagl 100
     select cell $name
     lassign [box values] x0 y0 x1 y1
     set cx [expr {$x + ($x1 - $x0) / 2.0}]
@@ -60,26 +76,78 @@ foreach {name model w l gate left right body} $devices {
     set ring_y [expr {$w / 2.0 + ($pmos ? 0.83 : 0.785)}]
     set gate_y [expr {$w / 2.0 + ($pmos ? 0.32 : 0.275)}]
 
-    # Contact only the top poly pad. With viagate 0 both pads stay on local
-    # interconnect, so the drain drops can pass over the bottom one.
-    rect mcon [expr {$cx - 0.085}] [expr {$gate_y - 0.085}] [expr {$cx + 0.085}] [expr {$gate_y + 0.085}]
-    rect m1 [expr {$cx - 0.145}] [expr {$gate_y - 0.115}] [expr {$cx + 0.145}] [expr {$gate_y + 0.115}]
-    lappend gates $gate $cx $gate_y
+    # Contact one poly pad. With viagate 0 both pads stay on local interconnect, so
+    # the source and drain drops can pass over the other one. A lower pad sits between
+    # those drops, so its metal is narrow across them and long along them.
+    if {$name in $gate_below} {
+        rect mcon [expr {$cx - 0.085}] [expr {-$gate_y - 0.085}] [expr {$cx + 0.085}] [expr {-$gate_y + 0.085}]
+        rect m1 [expr {$cx - 0.115}] [expr {-$gate_y - 0.145}] [expr {$cx + 0.115}] [expr {-$gate_y + 0.145}]
+        lappend pins $gate $cx [expr {-$gate_y}]
+    } else {
+        rect mcon [expr {$cx - 0.085}] [expr {$gate_y - 0.085}] [expr {$cx + 0.085}] [expr {$gate_y + 0.085}]
+        rect m1 [expr {$cx - 0.145}] [expr {$gate_y - 0.115}] [expr {$cx + 0.145}] [expr {$gate_y + 0.115}]
+        lappend gates $gate $cx $gate_y
+    }
 
-    lappend pins $left [expr {$cx - $sd}] [expr {-$w / 2.0}]
-    lappend pins $right [expr {$cx + $sd}] [expr {-$w / 2.0}]
-    lappend pins $body [expr {$cx - $ring_x}] [expr {0.025 - $ring_y}]
-    set x [expr {$x + $x1 - $x0 + $gap}]
-    lappend gap_x [expr {$x - $gap / 2.0}]
+    foreach {net px} [list $left [expr {$cx - $sd}] $right [expr {$cx + $sd}]] {
+        if {[dict exists $stub_of $name] && $net eq "gate"} {
+            set net [dict get $stub_of $name]
+        }
+        lappend pins $net $px [expr {-$w / 2.0}]
+    }
+    if {!$in_well} {
+        lappend pins $body [expr {$cx - $ring_x}] [expr {0.025 - $ring_y}]
+    }
+    set x [expr {$x + $x1 - $x0}]
+    if {$in_well && [lindex $shared end] eq $name} {
+        set well_right $x
+        set x [expr {$x + $ring_room}]
+    }
+    set gap_after($name) [expr {$x + $gap / 2.0}]
+    set x [expr {$x + $gap}]
+    set previous $name
 }
 set width [expr {$x - $gap}]
 puts "ft_bootstrap: placed [expr {[llength $devices] / 8}] devices in a row [format %.2f $width] um long"
 
-# Join the boosted PMOS wells into one well on net top
-foreach {left right} {MTG MCH MCH MXP} {
-    set half [expr {min($device_half($left), $device_half($right))}]
-    rect nwell $device_right($left) -$half $device_left($right) $half
+# Draw the shared well's n-tap ring, 0.25 um outside the devices, with its contact to
+# the top track in the gap between MFT and MTG
+set well_half 0
+foreach name $shared {
+    set well_half [expr {max($well_half, $device_half($name))}]
 }
+set ring_in [expr {$well_left - 0.25}]
+set ring_out [expr {$well_right + 0.25}]
+set ring_low [expr {-$well_half - 0.25}]
+set ring_high [expr {$well_half + 0.25}]
+set ring 0.17
+rect nsubdiff [expr {$ring_in - $ring}] [expr {$ring_low - $ring}] [expr {$ring_out + $ring}] $ring_low
+rect nsubdiff [expr {$ring_in - $ring}] $ring_high [expr {$ring_out + $ring}] [expr {$ring_high + $ring}]
+rect nsubdiff [expr {$ring_in - $ring}] $ring_low $ring_in $ring_high
+rect nsubdiff $ring_out $ring_low [expr {$ring_out + $ring}] $ring_high
+
+# Keep the contact rows 0.2 um short of the corners, so that the cuts of two sides
+# never meet there
+set inset 0.2
+rect nsubdiffcont [expr {$ring_in + $inset}] [expr {$ring_low - $ring}] [expr {$ring_out - $inset}] $ring_low
+rect nsubdiffcont [expr {$ring_in + $inset}] $ring_high [expr {$ring_out - $inset}] [expr {$ring_high + $ring}]
+rect nsubdiffcont [expr {$ring_in - $ring}] [expr {$ring_low + $inset}] $ring_in [expr {$ring_high - $inset}]
+rect nsubdiffcont $ring_out [expr {$ring_low + $inset}] [expr {$ring_out + $ring}] [expr {$ring_high - $inset}]
+foreach {x0 y0 x1 y1} [list \
+        [expr {$ring_in - $ring}] [expr {$ring_low - $ring}] [expr {$ring_out + $ring}] $ring_low \
+        [expr {$ring_in - $ring}] $ring_high [expr {$ring_out + $ring}] [expr {$ring_high + $ring}] \
+        [expr {$ring_in - $ring}] $ring_low $ring_in $ring_high \
+        $ring_out $ring_low [expr {$ring_out + $ring}] $ring_high] {
+    rect locali $x0 $y0 $x1 $y1
+}
+rect nwell [expr {$ring_in - $ring - 0.18}] [expr {$ring_low - $ring - 0.18}] \
+    [expr {$ring_out + $ring + 0.18}] [expr {$ring_high + $ring + 0.18}]
+set tap_x [expr {($device_right(MFT) + $device_left(MTG)) / 2.0}]
+set tap_y [expr {$ring_low - $ring / 2.0}]
+rect viali [expr {$tap_x - 0.085}] [expr {$tap_y - 0.085}] [expr {$tap_x + 0.085}] [expr {$tap_y + 0.085}]
+rect m1 [expr {$tap_x - 0.115}] [expr {$tap_y - 0.145}] [expr {$tap_x + 0.115}] [expr {$tap_y + 0.145}]
+lappend pins top $tap_x $tap_y
+set half_height [expr {max($half_height, $ring_high + $ring + 0.18)}]
 
 # Stack the tracks
 set y [expr {-$half_height - 0.25}]
@@ -93,25 +161,39 @@ foreach {net track} $gate_track_of {
     set gate_track_y($net) [expr {$rise_top + 0.3 + 0.55 * $track}]
 }
 
-# Link the upper and lower tracks through the row
-foreach {net index} $links {
-    set lx [lindex $gap_x [expr {$index - 1}]]
-    set top_y $gate_track_y($net)
-    set bottom_y $track_y([dict get $track_of $net])
+# Link the lower and upper tracks through the row
+foreach {lower name upper} $links {
+    set lx $gap_after($name)
+    set top_y $gate_track_y($upper)
+    set bottom_y $track_y([dict get $track_of $lower])
     rect m1 [expr {$lx - 0.115}] [expr {$bottom_y - 0.1}] [expr {$lx + 0.115}] [expr {$top_y + 0.1}]
     via1 $lx $top_y
     via1 $lx $bottom_y
-    lappend span($net) $lx
-    lappend gate_span($net) $lx
+    lappend span($lower) $lx
+    lappend gate_span($upper) $lx
 }
 
-# Drop sources, drains and bodies to their tracks
+# Drop sources, drains, bodies and the lower gate pad to their tracks
 foreach {net px py} $pins {
     set ty $track_y([dict get $track_of $net])
     rect m1 [expr {$px - 0.115}] [expr {$ty - 0.1}] [expr {$px + 0.115}] [expr {$py + 0.02}]
     via1 $px $ty
     lappend span($net) $px
 }
+
+# Reach the capacitor straps, placed below, with the buses of top, bot and ft
+set cap_gap 1.2
+set cf_w 12
+set cb_w 9.5
+set cf_left 0
+set cb_left [expr {$cf_left + $cf_w + 1.86 + $cap_gap}]
+set ft_strap [expr {$device_right(MFC) + 0.6}]
+set avss_strap [expr {$cf_left + $cf_w + 1.2}]
+set top_strap [expr {$cb_left + 1.2}]
+set bot_strap [expr {$cb_left + $cb_w - 0.6}]
+lappend span(ft) $ft_strap
+lappend span(top) $top_strap
+lappend span(bot) $bot_strap
 
 # Draw the lower buses
 foreach {net track} $track_of {
@@ -124,8 +206,6 @@ foreach {net track} $track_of {
         set x1 [expr {$width + 0.2}]
     }
     claim $track $net $x0 $x1
-    set bus_left($net) $x0
-    set bus_right($net) $x1
     rect m2 $x0 [expr {$ty - $size / 2.0}] $x1 [expr {$ty + $size / 2.0}]
     if {$net in {avdd avss vin vs}} {
         pin $net m2 $x0 [expr {$ty - $size / 2.0}] [expr {$x0 + 0.6}] [expr {$ty + $size / 2.0}]
@@ -157,35 +237,43 @@ foreach {net track} $gate_track_of {
     }
 }
 
-# Place the boost capacitor under the lower tracks. The limits keep the
-# metal 4 strap on the top plate, which spans -4.785 to 3.325 um about the
-# cell origin, and the metal 3 strap on the bottom plate, 5.18 um either side.
-set top_x [expr {round(($bus_left(top) + $bus_right(top)) * 50) / 100.0}]
-set bot_x [expr {$bus_left(bot) + 0.6}]
-set cap_low [expr {max($bot_x - 4.8, $top_x - 2.6)}]
-set cap_high [expr {min($bot_x + 4.8, $top_x + 4.3)}]
-if {$cap_low > $cap_high} { error "top and bot buses too far apart for the capacitor" }
-set cap_x [expr {round(($cap_low + $cap_high) * 50) / 100.0}]
+# pd_n has no device here, since MFC alone isolates the boosted nodes in power-down.
+# Its pin stays for the core's port list.
+set pd_y [expr {$gate_track_y(phi1_b) + 0.55}]
+rect m2 -0.2 [expr {$pd_y - 0.15}] 0.4 [expr {$pd_y + 0.15}]
+pin pd_n m2 -0.2 [expr {$pd_y - 0.15}] 0.4 [expr {$pd_y + 0.15}]
+
+# Place the capacitors under the lower tracks, CF on the left and CB on the right
 set cap_top [expr {$y - 0.6}]
-box values ${cap_x}um ${cap_top}um ${cap_x}um ${cap_top}um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCB w 8.5 l 8.5
-select cell XCB
-lassign [box values] x0 y0 x1 y1
-move to [expr {$cap_x - ($x1 - $x0) / 2.0}] [expr {$cap_top - ($y1 - $y0)}]
-select clear
-set plate_y [expr {$cap_top - ($y1 - $y0) / 2.0}]
+proc place_cap {name side left top} {
+    box values ${left}um ${top}um ${left}um ${top}um
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $side l $side
+    select cell $name
+    lassign [box values] x0 y0 x1 y1
+    move to $left [expr {$top - ($y1 - $y0)}]
+    select clear
+    return [expr {$top - ($y1 - $y0)}]
+}
+set cf_bottom [place_cap XCF $cf_w $cf_left $cap_top]
+set cb_bottom [place_cap XCB $cb_w $cb_left $cap_top]
 
-# Connect the top plate to the top bus
-set ty $track_y(1)
-via2 $top_x $ty
-via3 $top_x $ty
-rect m3 [expr {$top_x - 0.25}] [expr {$ty - 0.25}] [expr {$top_x + 0.25}] [expr {$ty + 0.25}]
-rect m4 [expr {$top_x - 0.25}] [expr {$plate_y + 3.5}] [expr {$top_x + 0.25}] [expr {$ty + 0.165}]
+# Top plates on metal 4 from their tracks, which run on metal 2
+proc top_strap {x track_y plate_top} {
+    via2 $x $track_y
+    via3 $x $track_y
+    rect m3 [expr {$x - 0.25}] [expr {$track_y - 0.25}] [expr {$x + 0.25}] [expr {$track_y + 0.25}]
+    rect m4 [expr {$x - 0.25}] [expr {$plate_top - 1.0}] [expr {$x + 0.25}] [expr {$track_y + 0.165}]
+}
+top_strap $ft_strap $track_y(2) [expr {$cap_top - 0.4}]
+top_strap $top_strap $track_y(1) [expr {$cap_top - 0.4}]
 
-# Connect the bottom plate to the bot bus
-set ty $track_y(2)
-via2 $bot_x $ty
-rect m3 [expr {$bot_x - 0.2}] [expr {$plate_y + 4.0}] [expr {$bot_x + 0.2}] [expr {$ty + 0.19}]
+# Bottom plates on metal 3
+proc bottom_strap {x track_y plate_top} {
+    via2 $x $track_y
+    rect m3 [expr {$x - 0.2}] [expr {$plate_top - 0.2}] [expr {$x + 0.2}] [expr {$track_y + 0.19}]
+}
+bottom_strap $avss_strap $track_y(4) $cap_top
+bottom_strap $bot_strap $track_y(2) $cap_top
 
 # Write the layout
 select top cell
