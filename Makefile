@@ -2,7 +2,7 @@
 
 LEAVES := ft_bias ft_ota ft_comparator ft_bootstrap ft_refswitch ft_caparray ft_phases
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
-DRAWN := ft_bootstrap ft_refswitch ft_caparray ft_bias ft_comparator
+DRAWN := ft_bootstrap ft_refswitch ft_caparray ft_bias ft_comparator ft_ota
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -44,13 +44,13 @@ C {devices/lab_pin.sym} 420 -870 0 1 {name=l18 sig_type=std_logic lab=f2}
 C {devices/lab_pin.sym} 420 -930 0 1 {name=l19 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 420 -900 0 1 {name=l20 sig_type=std_logic lab=avdd}
 T {matches M3} 490 -910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=M5 L=0.5 W=16 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=M5 L=0.5 W=20 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=l21 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 20 -570 0 1 {name=l22 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 20 -630 0 1 {name=l23 sig_type=std_logic lab=f1}
 C {devices/lab_pin.sym} 20 -600 0 1 {name=l24 sig_type=std_logic lab=avdd}
-T {short cascode keeps the folding-node pole high} 90 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -600 0 0 {name=M6 L=0.5 W=16 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {short cascode keeps the folding-node pole high, 20 um for headroom at the 1.30 V top of the output range at ss_cold} 90 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -600 0 0 {name=M6 L=0.5 W=20 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 -600 0 0 {name=l25 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 420 -570 0 1 {name=l26 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 420 -630 0 1 {name=l27 sig_type=std_logic lab=f2}
@@ -126,25 +126,3 @@ C {devices/lab_pin.sym} 2420 -930 0 1 {name=l75 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 2420 -870 0 1 {name=l76 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 2420 -900 0 1 {name=l77 sig_type=std_logic lab=avss}
 T {park switches pull out and every internal node to avss in power-down} 1200 -1000 0 0 0.2 0.2 {}
-T {estimated wire loads} 0 500 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 600 0 0 {name=Cw1 m=1 value=5f}
-C {devices/lab_pin.sym} 0 570 0 1 {name=l78 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 0 630 0 1 {name=l79 sig_type=std_logic lab=avss}
-C {devices/capa.sym} 200 600 0 0 {name=Cw2 m=1 value=2f}
-C {devices/lab_pin.sym} 200 570 0 1 {name=l80 sig_type=std_logic lab=oc}
-C {devices/lab_pin.sym} 200 630 0 1 {name=l81 sig_type=std_logic lab=avss}
-C {devices/capa.sym} 400 600 0 0 {name=Cw3 m=1 value=3f}
-C {devices/lab_pin.sym} 400 570 0 1 {name=l82 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 400 630 0 1 {name=l83 sig_type=std_logic lab=avss}
-C {devices/capa.sym} 600 600 0 0 {name=Cw4 m=1 value=3f}
-C {devices/lab_pin.sym} 600 570 0 1 {name=l84 sig_type=std_logic lab=f1}
-C {devices/lab_pin.sym} 600 630 0 1 {name=l85 sig_type=std_logic lab=avss}
-C {devices/capa.sym} 800 600 0 0 {name=Cw5 m=1 value=3f}
-C {devices/lab_pin.sym} 800 570 0 1 {name=l86 sig_type=std_logic lab=f2}
-C {devices/lab_pin.sym} 800 630 0 1 {name=l87 sig_type=std_logic lab=avss}
-C {devices/capa.sym} 1000 600 0 0 {name=Cw6 m=1 value=3f}
-C {devices/lab_pin.sym} 1000 570 0 1 {name=l88 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 1000 630 0 1 {name=l89 sig_type=std_logic lab=avss}
-C {devices/capa.sym} 1200 600 0 0 {name=Cw7 m=1 value=2f}
-C {devices/lab_pin.sym} 1200 570 0 1 {name=l90 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1200 630 0 1 {name=l91 sig_type=std_logic lab=avss}
