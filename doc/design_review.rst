@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reading and arithmetic only. Each finding below
 has the failing case, its severity, the fix taken or the reason for none, and the run or test
 that covers it. A later review of the plan added cases R1 to R4, a review of the landed first
-cut added V1 to V4, and a review of the layout, model and CI plan added P1 to P5. Figures named
-in the last column come from the runs listed in the README.
+cut added V1 to V4, a review of the layout, model and CI plan added P1 to P5, a review of the
+signed-off converter added W1 to W12, and a review of the plan for the drawn core added Q1 to
+Q5. Figures named in the last column come from the runs listed in the README.
 
 .. list-table::
    :header-rows: 1
@@ -188,8 +189,9 @@ in the last column come from the runs listed in the README.
    * - P3
      - medium
      - Once a block is drawn, a planted slip in its schematic alone reaches no simulation.
-     - fault ota_zero_lost patches ft_ota, fault s1e_late patches ft_phases, both schematic,
-       and fault cs_top_on_sum patches the layout script of ft_caparray. No single slip in the
+     - fault ota_zero_lost patches both the schematic and the layout script of ft_ota, fault
+       s1e_late patches ft_phases, which stays schematic, and fault cs_top_on_sum patches the
+       layout script of ft_caparray. No single slip in the
        OTA or its bias found in ``signoff sim`` runs moved the model's INL past 0.8 LSB (design
        note "Finding a fault that moves the model"), so the model-moving fault breaks
        bottom-plate sampling instead.
@@ -215,3 +217,125 @@ in the last column come from the runs listed in the README.
        its own corners and rows on short benches, outside CI. dvdd follows avdd except in the
        split-supply case.
      - ``make crossings``, recorded in ``doc/crossings.rst``.
+   * - W1
+     - high
+     - The boost capacitor of ft_bootstrap held the whole supply, so MTG, MXP and MCH sat at
+       avdd every cycle: 2.037 V at ff_hot and 2.044 V at ff_hot with temp = -40.
+     - A flying capacitor charged to avdd refills the boost capacitor, which then sits 0.12 to
+       0.18 V below avdd, so no boosted pair holds the whole supply (design note "Bootstrap
+       terminal stress at the turn-off edge").
+     - Rows bootstrap_stress and bootstrap_stress_cold at vin 0, 0.5 and 1.0 V. The boosted
+       pairs reach 1.920 and 1.946 V. Both rows still miss on the devices whose gate is a phase
+       input (2.012 and 2.022 V) and stay pending with their attempts.
+   * - W2
+     - high
+     - Linearity was known only from the model, whose injection bends as a parabola through
+       three fit inputs, and the agreement row checks a fit input.
+     - The linearity bench's block run is the front end's forced-decision steps at nine inputs
+       from 0 to 1.0 V at reltol 5e-5. The model is fitted on 0.125, 0.5 and 0.875 V and
+       checked at the other six.
+     - Rows inl_static (1 LSB) and model_static_error (0.1 LSB) at every corner; fault
+       model_fit_no_injection.
+   * - W3
+     - medium
+     - The conversion decks run at the default reltol, which decides residues within about
+       1 mV wrongly, so a code near a transition may come from the simulator.
+     - ``make accuracy``: the conversion bench's inputs at reltol 1e-4 against the CI
+       tolerance, and conversions 0.1 LSB either side of four of the model's transitions.
+     - ``doc/accuracy.rst``, recorded with its commit.
+   * - W4
+     - medium
+     - The worst offset of 90 samples, -1.34 LSB at ff_hot, is about 2.2 sigma.
+     - Offset cancellation is left to a later mode. The datasheet gives the mean and sigma of
+       the offset and gain errors at each corner.
+     - Rows offset_error and gain_error; ``benches/transfer_stats.py`` on their samples.
+   * - W5
+     - high
+     - The wiring between ft_bootstrap, ft_refswitch, ft_caparray and the OTA is neither drawn
+       nor modelled.
+     - Not built yet: the assembled core is drawn in the next stage. ft_core already has the
+       decision ports of Q1.
+     - Not built yet.
+   * - W6
+     - medium
+     - Inside ft_refswitch, cso coupled 0.081 fF to s1e against 0.035 fF to s1e_b, and 0.056
+       against 0.037 fF to s2e and s2e_b.
+     - Each transmission gate is mirrored, the PMOS gate contact is widened over its own source
+       and drain, the s1e pair shares one track, and an avss strip on metal 2 separates the gate
+       buses from the tracks. Every pair on cso and sum agrees within 1.1 aF.
+     - Extraction of ft_refswitch (design note "Clock pairs on cso and sum in ft_refswitch");
+       offset_error.
+   * - W7
+     - medium
+     - ft_caparray had no substrate tap, which left an untied substrate node with 4 fF on sum,
+       and its out straps beside eight Ci top plates made Cs/Ci 0.9% low.
+     - A p-tap ring on avss, an avss grid on metal 4 in every column gap and row channel, and
+       out on metal 2 under the Ci rows. Cs/Ci is 0.11% low in the extracted layout.
+     - LVS and extraction of ft_caparray (design note "Substrate tie and capacitor ratio of
+       ft_caparray").
+   * - W8
+     - low
+     - ft_bootstrap routed xg 18.5 um on two tracks, split its gate bus and gave its PMOS
+       separate wells.
+     - MXA and MXG beside MTG and MXP, one gate bus, one n-well with one n-tap ring on top; xg
+       runs 7.8 um on one track.
+     - ``bootstrap`` bench and LVS of ft_bootstrap.
+   * - W9
+     - medium
+     - vref and vcm loading was unspecified, and the reference droop builds with the decision
+       density over many cycles.
+     - The model takes the source resistance and decoupling of vref and vcm. The datasheet
+       states 50 kOhm with 10 pF on vref and 100 kOhm with 10 pF on vcm.
+     - ``make sources`` (``doc/sources.rst``) and ``make histogram`` with the stated sources
+       (``doc/histogram.rst``).
+   * - W10
+     - medium
+     - ft_bias's series switch kept about 57 mV of overdrive at ss_cold, and no row held the
+       bias current itself.
+     - A low-Vt series switch (0.20 V of overdrive at ss_cold), with its leakage in the
+       power-down row at ff_hot.
+     - Rows bias_current and bias_switch_drop in ``signoff/ft_bias.toml``; powerdown_current.
+   * - W11
+     - low
+     - A parameter missing from the model's file kept its ideal default, the fit's test built
+       its levels from the model's own equation, a comment called vin and vref voltages against
+       vcm, and the histogram's resolution at 140 LSB was not given.
+     - A parameter file must give every parameter and the whole curve once. The fit is tested
+       on levels recorded from a transistor run (``tests/cases/block_runs_tt.log``). The
+       comment says what is absolute, and the datasheet gives 0.105 LSB.
+     - ``tests/test_model.py``, ``tests/test_model_fit.py``.
+   * - W12
+     - low
+     - ft_caparray.tcl hard-coded the generator's geometry and wired by row and column number.
+     - The straps follow from the plan, and the script stops when the unit counts, the plan's
+       shape or the generator's boxes differ from what it expects.
+     - ``make layout``; LVS of ft_caparray.
+   * - Q1
+     - high
+     - Forced-decision benches used a hand-wired copy of the leaves, so the drawn core's wiring
+       would never reach the offset, gain or model rows.
+     - ft_core has dec_out and dec_in, joined by one strap in ``spice/fluxtally.spice``.
+       ``benches/frontend.spice`` is a thin wrapper around ft_core that drives dec_in.
+     - transfer, sampling, wakeup and the model's block runs instantiate ft_core.
+   * - Q2
+     - high
+     - An ft_phases of standard cells would leak past the power-down budget at ff_hot.
+     - Not built yet: ft_phases is drawn transistor by transistor in the next stage.
+     - Not built yet.
+   * - Q3
+     - high
+     - In the off phase MTG, MXP and MCH each held exactly avdd.
+     - As W1: a bounded drop on the boost capacitor from the flying capacitor.
+     - Rows bootstrap_stress and bootstrap_stress_cold; settling at every corner.
+   * - Q4
+     - high
+     - CI had 29 CPU minutes of headroom before the statics and the new configurations.
+     - ``make simcost`` and the CPU time of ``.ci/run`` are recorded in the README.
+     - CI wall and CPU time in the README.
+   * - Q5
+     - medium
+     - model_static_error at 0.1 LSB would measure the simulator at reltol 2e-4, and a few
+       forced cycles never build the reference droop.
+     - The statics and the fit come from one run at reltol 5e-5, recorded against 2.5e-5 in
+       ``doc/accuracy.rst``. The reference's source R and C are model parameters.
+     - ``doc/accuracy.rst``; ``doc/histogram.rst``.
