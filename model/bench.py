@@ -67,17 +67,19 @@ def deck_body(path, folder):
     return "\n".join(body) + "\n"
 
 
-def simulate(name, source, directory, header, netlist, reltol=None):
-    """Run one block deck at this corner and return its log, at its own reltol or the one given."""
+def simulate(name, source, directory, header, netlist, changes=()):
+    """Run one block deck at this corner and return its log.
+
+    changes are (line pattern, replacement) pairs, each of which must match one line."""
     folder = os.path.join(directory, name)
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
     body = deck_body(source, folder)
-    if reltol is not None:
-        body, count = re.subn(r"^option reltol=\S+$", f"option reltol={reltol}", body, flags=re.M)
+    for pattern, replacement in changes:
+        body, count = re.subn(pattern, replacement, body, flags=re.M)
         if count != 1:
-            raise BenchError(f"{source} has no single reltol line to change")
+            raise BenchError(f"{source} has no single line {pattern!r} to change")
     deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w") as handle:
         handle.write(f"fluxtally model run {name}\n.include {header}\n.include {netlist}\n")
@@ -93,19 +95,31 @@ def simulate(name, source, directory, header, netlist, reltol=None):
     return log
 
 
-def parameters(directory, header, netlist, reltol=None):
-    """Fit the model to this corner's OTA curve and front-end steps, print the statics, and
-    return the parameter file's path."""
+def parameters(directory, header, netlist, reltol=None, statics=True):
+    """Fit the model to this corner's OTA curve and front-end steps, print the statics unless
+    told not to, and return the parameter file's path.
+
+    Without the statics the front-end run stops after the three runs that the fit uses."""
     curve = fit.read_curve(simulate("ota_curve", os.path.join(HERE, "ota_curve.spice"),
                                     directory, header, netlist))
-    levels = fit.read_levels(simulate("frontend_steps", os.path.join(HERE, "frontend_steps.spice"),
-                                      directory, header, netlist, reltol))
+    changes = []
+    if reltol is not None:
+        changes.append((r"^option reltol=\S+$", f"option reltol={reltol}"))
+    if not statics:
+        last = fit.FIT_CYCLES[-1]
+        changes += [(r"^tran 5n \S+$", f"tran 5n {(250 * last + 100) / 1000:g}u"),
+                    (r"^while cycle <= \d+$", f"while cycle <= {last}")]
+    text = simulate("frontend_steps", os.path.join(HERE, "frontend_steps.spice"), directory,
+                    header, netlist, changes)
+    levels = fit.read_levels(text, fit.LEVEL_CYCLES if statics else fit.FIT_CYCLES)
     values = fit.fit(curve, levels)
     path = os.path.join(directory, "model_parameters.txt")
     with open(path, "w") as handle:
         handle.write(fit.parameter_file(values, curve))
     for name, value in values.items():
         print(f"model_{name} = {value:.6g}")
+    if not statics:
+        return path
 
     rows = fit.statics(curve, levels, values)
     for vin, level, model in rows:
@@ -147,7 +161,7 @@ def linearity(directory, header, netlist):
 
 
 def agreement(directory, header, netlist):
-    parameter_path = parameters(directory, header, netlist)
+    parameter_path = parameters(directory, header, netlist, statics=False)
     codes = run_model(parameter_path, os.path.join(directory, "codes.txt"),
                       "+samples=1", "+amplitude=0", "+middle=0.5")
     if len(codes) != 1:

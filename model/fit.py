@@ -9,14 +9,16 @@ CURVE_POINTS = 41
 LSB = VREF / 256
 
 # runs of model/frontend_steps.spice: (vin, first cycle, decisions of the four cycles after cycle 0)
-RUNS = ((0.0, 3, (0, 0, 0, 1)), (0.125, 9, (0, 0, 0, 1)), (0.25, 15, (0, 0, 1, 0)),
-        (0.375, 21, (0, 1, 0, 0)), (0.5, 27, (0, 1, 0, 1)), (0.625, 33, (1, 0, 1, 0)),
-        (0.75, 39, (1, 0, 1, 1)), (0.875, 45, (1, 1, 1, 0)), (1.0, 51, (1, 1, 1, 0)))
+RUNS = ((0.125, 3, (0, 0, 0, 1)), (0.5, 9, (0, 1, 0, 1)), (0.875, 15, (1, 1, 1, 0)),
+        (0.0, 21, (0, 0, 0, 1)), (0.25, 27, (0, 0, 1, 0)), (0.375, 33, (0, 1, 0, 0)),
+        (0.625, 39, (1, 0, 1, 0)), (0.75, 45, (1, 0, 1, 1)), (1.0, 51, (1, 1, 1, 0)))
 LEVEL_CYCLES = range(3, 57)
 
-# The model is fitted on three runs and checked against the other six.
-FIT_RUNS = tuple(RUNS[index] for index in (1, 4, 7))
-CHECK_RUNS = tuple(run for run in RUNS if run not in FIT_RUNS)
+# The model is fitted on the first three runs and checked against the other six. A fit alone
+# needs the levels up to the end of the third run.
+FIT_RUNS = RUNS[:3]
+CHECK_RUNS = RUNS[3:]
+FIT_CYCLES = range(3, 21)
 
 # Sources of vref and vcm: ideal unless a bench states them, and the sampling capacitor that
 # draws their charge (2 units of 47 fF).
@@ -59,8 +61,10 @@ def read_curve(text):
     return points
 
 
-def read_levels(text):
-    """Integrator output from vcm in phase 1 of each cycle, from "phase1_level cycle volts" lines."""
+def read_levels(text, cycles=LEVEL_CYCLES):
+    """Integrator output from vcm in phase 1 of each cycle, from "phase1_level cycle volts" lines.
+
+    Every cycle named must be there."""
     levels = {}
     for line in text.splitlines():
         fields = line.split()
@@ -72,7 +76,7 @@ def read_levels(text):
             if not 0.2 < value < 1.7:
                 raise FitError(f"level out of range: {line!r}")
             levels[int(cycle)] = value - VCM
-    missing = [cycle for cycle in LEVEL_CYCLES if cycle not in levels]
+    missing = [cycle for cycle in cycles if cycle not in levels]
     if missing:
         raise FitError(f"no level for cycles {missing}")
     return levels
@@ -176,7 +180,7 @@ def static_level(steps):
 def statics(curve, levels, values):
     """Static transfer of the transistor runs against the model's, at every run's input.
 
-    Returns rows of (vin, transistor level, model level) in volts. The model steps start from
+    Returns rows of (vin, transistor level, model level) in volts, in rising vin. The model steps start from
     the transistor level before each transfer, so that only one transfer's error is compared.
     """
     def injection(vin):
@@ -184,7 +188,7 @@ def statics(curve, levels, values):
         return values["injection0"] + values["injection1"] * x + values["injection2"] * x * x
 
     rows = []
-    for vin, start, decisions in RUNS:
+    for vin, start, decisions in sorted(RUNS):
         measured = []
         modelled = []
         for index, d in enumerate(decisions, 1):
@@ -199,6 +203,7 @@ def statics(curve, levels, values):
 
 def static_figures(rows):
     """End-point INL of the transistor transfer and the model's largest error at the checked inputs, in LSB."""
+    rows = sorted(rows)
     (v_first, l_first, _), (v_last, l_last, _) = rows[0], rows[-1]
     slope = (l_last - l_first) / (v_last - v_first)
     inl = max(abs(level - l_first - slope * (vin - v_first)) for vin, level, _ in rows) / LSB

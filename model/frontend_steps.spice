@@ -1,6 +1,7 @@
 * front end statics with forced decisions, for the model
 
-* Nine runs of six cycles from cycle 3, at vin 0 to 1.0 V in steps of 0.125 V. Each starts with
+* Nine runs of six cycles from cycle 3, at vin 0 to 1.0 V in steps of 0.125 V, the three inputs
+* that the model is fitted on first, so that a fit alone can stop at 5.1 us. Each starts with
 * cycle 0 (Ci reset and half step), forces four decisions in the cycles after it, and ends with
 * one cycle that brings the integrator back towards vcm before the next reset. The decisions
 * follow an ideal loop from the ideal start, with the fourth flipped where all four agree, so
@@ -16,9 +17,9 @@ xstim avdd dvdd vin_unused vref vcm ibias clk rst_n en ft_stimulus vref={vref}
 xfe avdd 0 vin vref vcm ibias pd_n first clk dec ft_frontend
 xdrive dvdd pd_n first dec pd_pwl first_pwl dec_pwl ft_frontend_drive
 
-vin_source vin_pwl 0 pwl(0 0.0 2190n 0.0 2192n 0.125 3690n 0.125 3692n 0.25 5190n 0.25
-+ 5192n 0.375 6690n 0.375 6692n 0.5 8190n 0.5 8192n 0.625 9690n 0.625 9692n 0.75 11190n 0.75
-+ 11192n 0.875 12690n 0.875 12692n 1.0)
+vin_source vin_pwl 0 pwl(0 0.125 2190n 0.125 2192n 0.5 3690n 0.5 3692n 0.875 5190n 0.875
++ 5192n 0.0 6690n 0.0 6692n 0.25 8190n 0.25 8192n 0.375 9690n 0.375 9692n 0.625 11190n 0.625
++ 11192n 0.75 12690n 0.75 12692n 1.0)
 rvin vin_pwl vin 1k
 vpd pd_pwl 0 {dvdd}
 vfirst first_pwl 0 pwl(0 {dvdd} 1002n {dvdd} 1004n 0
@@ -27,12 +28,12 @@ vfirst first_pwl 0 pwl(0 {dvdd} 1002n {dvdd} 1004n 0
 + 8252n 0 8254n {dvdd} 8502n {dvdd} 8504n 0 9752n 0 9754n {dvdd} 10002n {dvdd} 10004n 0
 + 11252n 0 11254n {dvdd} 11502n {dvdd} 11504n 0 12752n 0 12754n {dvdd} 13002n {dvdd} 13004n 0)
 vdec dec_pwl 0 pwl(0 0 1690n 0 1692n {dvdd} 1940n {dvdd} 1942n 0
-+ 3190n 0 3192n {dvdd} 3440n {dvdd} 3442n 0 4440n 0 4442n {dvdd} 4690n {dvdd} 4692n 0
-+ 5690n 0 5692n {dvdd} 5940n {dvdd} 5942n 0 6440n 0 6442n {dvdd} 6940n {dvdd} 6942n 0
-+ 7190n 0 7192n {dvdd} 7440n {dvdd} 7442n 0 7690n 0 7692n {dvdd} 7940n {dvdd} 7942n 0
-+ 8440n 0 8442n {dvdd} 8690n {dvdd} 8692n 0 8940n 0 8942n {dvdd} 9190n {dvdd} 9192n 0
-+ 9440n 0 9442n {dvdd} 10190n {dvdd} 10192n 0 10440n 0 10442n {dvdd} 12190n {dvdd} 12192n 0
-+ 12440n 0 12442n {dvdd} 13690n {dvdd} 13692n 0 13940n 0 13942n {dvdd})
++ 2690n 0 2692n {dvdd} 2940n {dvdd} 2942n 0 3190n 0 3192n {dvdd} 3440n {dvdd} 3442n 0
++ 3940n 0 3942n {dvdd} 4690n {dvdd} 4692n 0 4940n 0 4942n {dvdd} 5440n {dvdd} 5442n 0
++ 6190n 0 6192n {dvdd} 6440n {dvdd} 6442n 0 7440n 0 7442n {dvdd} 7690n {dvdd} 7692n 0
++ 8690n 0 8692n {dvdd} 8940n {dvdd} 8942n 0 9440n 0 9442n {dvdd} 10190n {dvdd} 10192n 0
++ 10440n 0 10442n {dvdd} 10690n {dvdd} 10692n 0 10940n 0 10942n {dvdd} 11690n {dvdd} 11692n 0
++ 11940n 0 11942n {dvdd} 13690n {dvdd} 13692n 0 13940n 0 13942n {dvdd})
 
 .control
 set num_threads=1
