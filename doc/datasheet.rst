@@ -39,12 +39,17 @@ not enter the conversion gain.
                     | decision counter, code register, data-ready                  |--> drdy
                     +---------------------------------------------------------------+
 
-ft_bootstrap, ft_refswitch and ft_caparray are drawn in Magic. The capacitors sit in a 7 by 5
-common-centroid array with a ring of dummy units.
+Every leaf but the phase generator is drawn in Magic. The capacitors sit in a 7 by 5
+common-centroid array with a ring of dummy units inside a p-tap ring, the OTA's input pair in
+two common-centroid rows with end dummies and a guard ring, and the comparator's two halves
+mirrored about one axis.
 
 .. image:: plots/ft_caparray_layout.png
 .. image:: plots/ft_bootstrap_layout.png
 .. image:: plots/ft_refswitch_layout.png
+.. image:: plots/ft_ota_layout.png
+.. image:: plots/ft_comparator_layout.png
+.. image:: plots/ft_bias_layout.png
 
 Pins
 ----
@@ -102,9 +107,9 @@ Operating conditions
    * - Temperature
      - -40 to 125 C
    * - vref
-     - 1.0 V
+     - 1.0 V, source resistance at most 50 kOhm with at least 10 pF of decoupling
    * - vcm
-     - 0.9 V
+     - 0.9 V, source resistance at most 100 kOhm with at least 10 pF of decoupling
    * - ibias
      - 5 uA, from a PMOS mirror on avdd
    * - clk
@@ -118,10 +123,11 @@ Electrical characteristics
 The corners are tt (1.8 V, 27 C), ss_cold (slow devices, 1.62 V, -40 C, high resistors and
 capacitors) and ff_hot (fast devices, 1.98 V, 125 C, low resistors and capacitors). "Worst" is
 the figure nearest its limit over the corners and inputs that the row names. The View column
-says where each figure comes from: the real-number model, the schematic (ft_bias, ft_ota,
-ft_comparator and ft_phases with their estimated wire loads), or the extracted layout of the
-three drawn blocks (capacitance only). "Schematic + drawn" means both in one simulation. The
-Run column names the run that made the figure (see `Runs`_).
+says where each figure comes from: the real-number model, or the extracted layout of the drawn
+blocks (capacitance only). "Extracted" means that every block of the bench is drawn, and
+"schematic + drawn" that ft_phases, the one leaf still schematic (with its estimated wire
+loads), takes part with every other leaf extracted. The Run column names the run that made
+the figure (see `Runs`_).
 
 .. list-table::
    :header-rows: 1
@@ -141,7 +147,7 @@ Run column names the run that made the figure (see `Runs`_).
      -
    * - Code error at 5, 500 and 990 mV
      - +/-2 LSB
-     - +1 LSB (5 and 990 mV)
+     - +1 LSB (5 mV, code 2), 0 at 500 and 990 mV
      - tt
      - schematic + drawn
      - A
@@ -153,25 +159,25 @@ Run column names the run that made the figure (see `Runs`_).
      - A
    * - Offset error, 30 mismatch samples
      - +/-2 LSB
-     - -1.34 LSB
+     - -1.14 LSB
      - ff_hot
      - schematic + drawn
-     - G
+     - A
    * - Gain error, 30 mismatch samples
      - +/-2 LSB
-     - +0.12 LSB
-     - tt
+     - +0.125 LSB
+     - ff_hot
      - schematic + drawn
-     - G
+     - A
    * - DNL
      - 0.5 LSB
-     - 0.008 LSB
-     - tt
+     - 0.007 LSB
+     - ff_hot
      - model
      - C
    * - INL, end-point fit
      - 1 LSB (0.5 LSB stretch)
-     - 0.034 LSB
+     - 0.030 LSB
      - ff_hot
      - model
      - C
@@ -181,21 +187,33 @@ Run column names the run that made the figure (see `Runs`_).
      - every corner
      - model
      - C
+   * - Static INL of the front end, nine inputs, end-point fit
+     - 1 LSB
+     - 0.057 LSB
+     - ff_hot
+     - schematic + drawn
+     - A
+   * - Model against the static transfer, six inputs outside the fit
+     - 0.1 LSB
+     - 0.030 LSB
+     - ff_hot
+     - model and schematic + drawn
+     - A
    * - Model code minus transistor code at 500 mV
      - +/-1 LSB
      - 0 LSB (128 against 128)
      - every corner
      - model and schematic + drawn
-     - D
+     - A
    * - Analog supply current, converting at 500 mV
      - 150 uA
-     - 46.6 uA
+     - 47.3 uA
      - tt
      - schematic + drawn
      - A
    * - Analog supply current in power-down, clock running
      - 1 uA
-     - 6.2 nA
+     - 6.5 nA
      - ff_hot
      - schematic + drawn
      - A
@@ -207,44 +225,80 @@ Run column names the run that made the figure (see `Runs`_).
      - A
    * - Sampled input error 100 ns into phase 1
      - 1 mV
-     - 0.075 mV
+     - 0.076 mV
      - ff_hot, 0 V
-     - extracted
+     - extracted, fixture schematic
      - B
    * - OTA phase margin (hold, integrate, reset)
      - 60 deg min
-     - 77.1 deg
+     - 74.6 deg
      - ff_hot
      - schematic + drawn
      - A
+   * - OTA DC gain
+     - 66 dB min
+     - 71.4 dB
+     - ss_cold
+     - extracted, fixture schematic
+     - B
+   * - OTA output range (gain at least 60 dB)
+     - 0.45 to 1.30 V
+     - 0.313 to 1.309 V
+     - ss_cold
+     - extracted, fixture schematic
+     - B
+   * - Comparator: wrong decisions at 1 mV, decision time
+     - 0, 3 ns max
+     - 0, 2.45 ns
+     - ss_cold
+     - extracted, fixture schematic
+     - B
+   * - Bias currents into the OTA against 16 uA
+     - +/-10 %
+     - -3.4 %
+     - ss_cold
+     - extracted, fixture schematic
+     - B
+   * - Drop across the ibias series switch, 30 mismatch samples
+     - 50 mV max
+     - 20.6 mV
+     - ss_cold
+     - extracted, fixture schematic
+     - B
    * - Input-referred noise of one conversion (estimate)
      -
      - 31 uV rms (0.008 LSB)
      - ff_hot
-     - schematic
-     - E
+     - schematic + drawn
+     - D
    * - Controller: failed checks and unknown outputs
      - 0
      - 0 and 0
      -
      - RTL in Icarus
-     - F
+     - A
    * - Controller: routing violations, setup and hold slack
      - 0, 0 ns min, 0 ns min
      - 0, 70.5 ns, 0.24 ns
      - ss_n40C_1v60 and ff_100C_1v95 Liberty, 5% derate
      - routed controller
-     - F
+     - A
    * - first reaches ft_phases before phi1 rises
      - 0 ns min
-     - 6.48 ns
+     - 6.61 ns
      - ff_hot
      - schematic + drawn, routed controller
-     - F
+     - A
    * - Largest terminal voltage of the bootstrapped switch
      - 1.98 V
-     - 2.037 V (not met)
-     - ff_hot, vin = 1.0 V
+     - 2.012 V (not met)
+     - ff_hot, vin = 0
+     - extracted
+     - A
+   * - The same at -40 C
+     - 1.98 V
+     - 2.022 V (not met)
+     - ff_hot at -40 C, vin = 0
      - extracted
      - A
 
@@ -256,8 +310,56 @@ conversion averages it.
 Every figure of the model comes from parameters fitted at that corner by the same bench: the
 OTA's input error against its output from a DC sweep, and the integrator gain, half-step gain,
 reset level and injected step against vin from a front-end transient with forced decisions
-at 0.1, 0.5 and 0.9 V. The comparator threshold is taken at vcm, because a threshold error of
-1 mV moves the code by only 0.005 LSB in this loop.
+at nine inputs from 0 to 1.0 V, at reltol 5e-5. The model is fitted on 0.125, 0.5 and 0.875 V.
+The static transfer s0/(s0 - s1) of the integrator steps at all nine inputs gives the
+transistor-level static INL, and the model's own steps from the same levels at the six other
+inputs give its error against the transistors. The comparator threshold is taken at vcm,
+because a threshold error of 1 mV moves the code by only 0.005 LSB in this loop.
+
+Offset and gain over mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table gives the mean and the sample standard deviation of the offset and gain errors over
+the 30 mismatch samples of each corner (``benches/transfer_stats.py`` on the transfer runs of
+run A). The worst offset lies about 2.4 sigma from the mean. Offset cancellation is not part
+of this macro.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset mean
+     - Offset sigma
+     - Gain mean
+     - Gain sigma
+   * - tt
+     - -0.207 LSB
+     - 0.379 LSB
+     - +0.043 LSB
+     - 0.022 LSB
+   * - ss_cold
+     - -0.153 LSB
+     - 0.368 LSB
+     - +0.053 LSB
+     - 0.009 LSB
+   * - ff_hot
+     - -0.200 LSB
+     - 0.402 LSB
+     - +0.056 LSB
+     - 0.033 LSB
+
+Reference and common-mode sources
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every cycle with a decision of 1 draws the charge Cs (vref - vin) from vref, so a resistive
+vref sags with the decision density and bows the transfer. The model takes the source
+resistance and the decoupling of vref and vcm as parameters. ``make sources`` runs its
+histogram at tt with one source at a time made real and records the result in
+``doc/sources.rst``. The INL grows by about 0.014 LSB per kOhm on vref and hardly depends on
+the decoupling from 10 pF to 1 nF, and vcm, whose charge averages out over a conversion, moves
+nothing up to 100 kOhm. The limits under `Operating conditions`_ keep the INL within its
+1 LSB: with both sources at their limits the model gives 0.75 to 0.78 LSB at the three corners
+(``make histogram``, second table below).
 
 Linearity
 ~~~~~~~~~
@@ -266,7 +368,8 @@ The histogram test converts a sine of 548 mV amplitude (140 LSB) around 0.5 V, w
 periods over 108816 samples, each held from the start of its conversion's cycle 0. The
 overdrive leaves hits in codes 0 and 255 for an offset of up to about 12 LSB, so the test still
 measures a converter whose offset is out of its own limit. The coherent record of the
-noiseless model resolves DNL to 0.008 LSB. ``make histogram`` runs it at every
+noiseless model resolves DNL to 0.008 LSB. A record of random-phase samples at this amplitude
+would resolve 0.105 LSB at 90% confidence, slightly more than the 0.1 LSB at exactly 128 LSB. ``make histogram`` runs it at every
 corner and records the figures with the commit:
 
 .. include:: histogram.rst
@@ -342,37 +445,45 @@ corner's fitted parameters with ``+parameters=FILE``.
 
 Supply avdd and dvdd from the same rail voltage. Feed ibias from a PMOS mirror on avdd, as the
 testbenches do (``benches/stimulus.spice``); in power-down the macro opens it. Drive vref and
-vcm from low-impedance sources, because each cycle draws the charge of Cs from vref. Drive clk
-with a 50% duty cycle: each phase must be at least 110 ns wide.
+vcm within the source limits under `Operating conditions`_, because each cycle draws the
+charge of Cs from vref. Drive clk with a 50% duty cycle: each phase must be at least 110 ns
+wide.
+
+Simulator accuracy
+------------------
+
+The whole-circuit conversions run at ngspice's default reltol of 1e-3 and the statics at
+5e-5. ``make accuracy`` checks both and records the result with its commit in
+``doc/accuracy.rst``: the static figures move by at most 0.002 LSB at half the tolerance, the
+conversion bench's three inputs give the same codes at reltol 1e-4, and conversions 0.1 LSB
+either side of four of the model's transitions give the model's codes. The conversion decks
+therefore stay at the default tolerance, which also keeps them within their CPU budget (a
+conversion at reltol 1e-4 took 9.8 to 14.1 CPU minutes against about 5.3 at the default in
+that run).
 
 Runs
 ----
 
 A
-  ``signoff run signoff/fluxtally.toml`` at commit 1feff15 (transistor benches, with
-  ft_bootstrap, ft_refswitch and ft_caparray extracted).
+  ``signoff run signoff/fluxtally.toml`` inside ``bash .ci/run`` on a fresh clone of commit
+  a05dd73 (transistor benches with every leaf but ft_phases extracted, the controller's
+  bench and flow, and the model's benches).
 B
-  ``signoff run signoff/ft_frontend.toml`` at commit 1feff15 (settling, all three drawn blocks
-  extracted).
+  ``signoff run`` of ``signoff/ft_frontend.toml``, ``ft_ota.toml``, ``ft_comparator.toml`` and
+  ``ft_bias.toml`` in the same ``.ci/run`` (each block extracted, the other leaves of its bench
+  schematic).
 C
   ``make histogram``, recorded in the table above with its commit.
 D
-  ``signoff sim signoff/fluxtally.toml agreement --corner CORNER`` for each corner at commit
-  e2b0599.
-E
-  ``signoff sim signoff/fluxtally.toml noise --corner CORNER`` for each corner at commit
-  5a593fa.
-F
-  ``signoff sim signoff/fluxtally.toml logic``, ``flow`` and ``first_timing`` (at ss_cold and
-  ff_hot) at commit 5a593fa, with the flow on two threads; on one thread it gave the same
-  slack.
-G
-  ``signoff sim signoff/fluxtally.toml transfer --corner CORNER`` for each corner, 30 mismatch
-  samples each, at commit e2b0599, with the transfer bench at reltol 3e-4.
+  The ``noise`` bench of run A at each corner.
 
 Known limitations
 -----------------
 
-- The bootstrapped switch's largest terminal voltage reaches 2.037 V at ff_hot with vin = 1.0 V,
-  57 mV over the highest supply, for a few nanoseconds while its gate rings below avss at
-  turn-off. It stays pending in ``signoff/pending`` after three recorded attempts.
+- The bootstrapped switch's largest terminal voltage reaches 2.012 V at ff_hot and 2.022 V at
+  ff_hot with -40 C, at vin = 0, on MBG and MXA, whose gates are phase inputs that overshoot
+  avdd at their drivers' edges while bot and xg dip below avss. The pairs across the boosted
+  nodes stay at 1.920 and 1.946 V. Both rows stay pending in ``signoff/pending`` with their
+  recorded attempts.
+- ft_phases is still a schematic with estimated wire loads, and the wiring between the leaves
+  inside ft_core is not drawn yet.

@@ -60,67 +60,70 @@ channel by the time drdy rises.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/fluxtally.toml` and
-`signoff run signoff/ft_frontend.toml` at commit 1feff15, except where a row names its own
-run. ft_bootstrap, ft_refswitch and
-ft_caparray are drawn in Magic (`layout/`) and simulated from their extracted netlists
-(capacitance only). ft_bias, ft_ota, ft_comparator and ft_phases are the xschem netlists with
-their estimated wire loads, the sky130_fd_sc_hd cells are transistors, and the controller runs
-in d_cosim. The View column says which: "extracted" where every block of the bench is drawn,
-"schematic + drawn" where the drawn blocks are extracted and the others schematic. "Worst" is
-the figure nearest its limit over the corners and inputs the row names; tt is 1.8 V and 27 C,
-ss_cold 1.62 V and -40 C, ff_hot 1.98 V and 125 C.
+Every figure below comes from one `bash .ci/run` on a fresh clone of commit a05dd73, which
+runs `signoff run` on each configuration in `signoff/`, except where a row names its own run.
+Every leaf but ft_phases is drawn in Magic (`layout/`) and simulated from its extracted netlist
+(capacitance only). ft_phases is the xschem netlist with its estimated wire loads, the
+sky130_fd_sc_hd cells are transistors, and the controller runs in d_cosim. The View column says
+which: "extracted" where every block of the bench is drawn, "extracted, fixture schematic"
+where a block's own configuration includes the other leaves' schematics as its fixture, and
+"schematic + drawn" where ft_phases takes part. "Worst" is the figure nearest its limit over
+the corners and inputs the row names; tt is 1.8 V and 27 C, ss_cold 1.62 V and -40 C, ff_hot
+1.98 V and 125 C.
 
 | Row | Limit | Worst | Where | View | Status |
 |---|---|---|---|---|---|
-| conversion_typical: code minus ideal code, first conversion after wake-up | within +/-2 LSB | +1 LSB at 5 mV and 990 mV (codes 2 and 254), 0 at 500 mV | tt | schematic + drawn | met |
+| conversion_typical: code minus ideal code, first conversion after wake-up | within +/-2 LSB | +1 LSB at 5 mV (code 2), 0 at 500 and 990 mV | tt | schematic + drawn | met |
 | conversion_corners: the same at 500 mV | within +/-2 LSB | 0 LSB | all three corners | schematic + drawn | met |
-| supply_current: avdd current over one conversion | at most 150 uA | 46.6 uA | tt, 500 mV | schematic + drawn | met |
+| supply_current: avdd current over one conversion | at most 150 uA | 47.3 uA | tt, 500 mV | schematic + drawn | met |
 | wakeup: en to the first conversion that starts with the bias and OTA settled | at most 10 us | 5.40 us | ss_cold | schematic + drawn | met |
-| powerdown_current: avdd current in power-down, clock running | at most 1 uA | 6.2 nA | ff_hot | schematic + drawn | met |
-| settling (ft_frontend): sampled input error 100 ns into phase 1 | at most 1 mV | 0.075 mV | ff_hot, 0 V | extracted, fixture schematic | met |
-| offset_error: 30 mismatch samples a corner (transfer bench at reltol 3e-4, run at commit e2b0599) | within +/-2 LSB | -1.34 LSB | ff_hot, sample 17 | schematic + drawn | met |
-| gain_error: 30 mismatch samples a corner (as offset_error) | within +/-2 LSB | +0.12 LSB | tt, sample 12 | schematic + drawn | met |
-| stability: OTA phase margin, hold, integrate and reset | at least 60 deg | 77.1 deg (reset) | ff_hot | schematic + drawn | met |
-| refswitch_on_resistance (own row, design review O1) | at most 100 kOhm | 60.8 kOhm | ss_cold | extracted | met |
-| refswitch_leakage (own row, design review L4) | at most 0.4 nA | 0.056 nA | ff_hot | extracted | met |
-| phase_gap (own row) | at least 3 ns | 4.35 ns | ff_hot | schematic + drawn loads | met |
-| phase_gap_cold (own row, from the crossings) | at least 3 ns | 3.32 ns | ff_hot at -40 C | schematic + drawn loads | met |
+| powerdown_current: avdd current in power-down, clock running | at most 1 uA | 6.5 nA | ff_hot | schematic + drawn | met |
+| settling (ft_frontend): sampled input error 100 ns into phase 1 | at most 1 mV | 0.076 mV | ff_hot, 0 V | extracted, fixture schematic | met |
+| offset_error: 30 mismatch samples a corner | within +/-2 LSB | -1.14 LSB | ff_hot, sample 16 | schematic + drawn | met |
+| gain_error: 30 mismatch samples a corner | within +/-2 LSB | +0.125 LSB | ff_hot, sample 24 | schematic + drawn | met |
+| stability: OTA phase margin, hold, integrate and reset | at least 60 deg | 74.6 deg | ff_hot | schematic + drawn | met |
+| dnl: largest DNL of the 108816-sample histogram | at most 0.5 LSB | 0.007 LSB | ff_hot | model | met |
+| missing_codes: codes 1 to 254 without a hit | none | 0 | every corner | model | met |
+| inl: largest INL, end-point fit | at most 1 LSB | 0.030 LSB | ff_hot | model | met |
+| inl_stretch | at most 0.5 LSB | 0.030 LSB | ff_hot | model | met (stretch) |
+| model_agreement: model code minus transistor code at 500 mV | within +/-1 LSB | 0 LSB (128 against 128) | every corner | model and schematic + drawn | met |
+| logic_bench, logic_reset: failed checks and unknown outputs of the controller bench | 0 | 0 and 0 | Icarus | RTL with the model | met |
+| flow_routing, flow_setup, flow_hold: routed controller, 5% derate | 0, at least 0 ns | 0, 70.5 ns, 0.24 ns | ss_n40C_1v60, ff_100C_1v95 | routed controller | met |
+| inl_static (own row, design review W2): static INL of the front end at nine inputs, end-point fit | at most 1 LSB | 0.057 LSB | ff_hot | schematic + drawn | met |
+| model_static_error (own row, W2): model against the static transfer at six inputs outside the fit | at most 0.1 LSB | 0.030 LSB | ff_hot | model and schematic + drawn | met |
+| refswitch_on_resistance (own row, O1) | at most 100 kOhm | 60.8 kOhm | ss_cold | extracted | met |
+| refswitch_leakage (own row, L4) | at most 0.4 nA | 0.056 nA | ff_hot | extracted | met |
+| phase_gap (own row) | at least 3 ns | 4.34 ns | ff_hot | schematic + drawn loads | met |
+| phase_gap_cold (own row, from the crossings) | at least 3 ns | 3.35 ns | ff_hot at -40 C | schematic + drawn loads | met |
 | phase_width (own row) | at least 110 ns | 111.1 ns | ss_cold | schematic + drawn loads | met |
 | phase_decode (own row) | 0 errors | 0 | every corner | schematic + drawn loads | met |
-| bootstrap_stress (own row, design review O2) | at most 1.98 V | 2.037 V | ff_hot, vin = 1.0 V | extracted | missed by 57 mV, pending |
+| first_timing (own row, R1): first at ft_phases before phi1 rises | at least 0 ns | 6.61 ns | ff_hot | schematic + drawn, routed controller | met |
+| bootstrap_stress (own row, O2 and W1) | at most 1.98 V | 2.012 V (MBG, vin = 0) | ff_hot | extracted | missed by 32 mV, pending |
+| bootstrap_stress_cold (own row, W1) | at most 1.98 V | 2.022 V (MXA, vin = 0) | ff_hot at -40 C | extracted | missed by 42 mV, pending |
+| ota_gain (ft_ota) | at least 66 dB | 71.4 dB | ss_cold | extracted, fixture schematic | met |
+| ota_output_low, ota_output_high (ft_ota): range with at least 60 dB of gain | 0.45 V or lower, 1.30 V or higher | 0.313 V, 1.309 V | ss_cold | extracted, fixture schematic | met |
+| comparator_decision, comparator_time (ft_comparator): 1 mV inputs | 0 errors, at most 3 ns | 0, 2.45 ns | ss_cold | extracted, fixture schematic | met |
+| bias_current (ft_bias, W10): tail and folding currents against 16 uA | within +/-10 % | -3.4 % | ss_cold | extracted, fixture schematic | met |
+| bias_switch_drop (ft_bias, W10): ibias series switch, 30 mismatch samples | at most 50 mV | 20.6 mV | ss_cold | extracted, fixture schematic | met |
 
-The rows of the real-number model and of the controller were run one bench at a time with
-`signoff sim signoff/fluxtally.toml BENCH --corner CORNER`, at each corner that the row
-names: the agreement bench at commit e2b0599, and the logic, flow and first_timing benches at
-commit 5a593fa. The linearity rows are those of `make histogram`, recorded with their commit
-in `doc/histogram.rst`. The model's figures use parameters fitted in the same run to that
-corner's block runs (schematic, with the three drawn blocks extracted).
-
-| Row | Limit | Worst | Where | View | Status |
-|---|---|---|---|---|---|
-| dnl: largest DNL of the 108816-sample histogram | at most 0.5 LSB | 0.008 LSB | tt | model | met |
-| missing_codes: codes 1 to 254 without a hit | none | 0 | every corner | model | met |
-| inl: largest INL, end-point fit | at most 1 LSB | 0.034 LSB | ff_hot | model | met |
-| inl_stretch | at most 0.5 LSB | 0.034 LSB | ff_hot | model | met (stretch) |
-| model_agreement: model code minus transistor code at 500 mV | within +/-1 LSB | 0 LSB (128 against 128) | every corner | model and schematic + drawn | met |
-| logic_bench: failed checks of the controller bench | 0 | 0 | Icarus | RTL with the model | met |
-| logic_reset: unknown outputs after reset | 0 | 0 | Icarus | RTL | met |
-| flow_routing: detailed-route violations | 0 | 0 | OpenROAD, sky130_fd_sc_hd | routed controller | met |
-| flow_setup: worst setup slack, 5% derate | at least 0 ns | 70.5 ns | ss_n40C_1v60 | routed controller | met |
-| flow_hold: worst hold slack, 5% derate | at least 0 ns | 0.24 ns | ff_100C_1v95 | routed controller | met |
-| first_timing (own row, design review R1): first at ft_phases before phi1 rises | at least 0 ns | 6.48 ns | ff_hot | schematic + drawn, routed controller | met |
+The linearity rows run the model at each corner with parameters fitted in the same run to that
+corner's block runs. `make histogram` records the same histogram with ideal and with the
+largest allowed vref and vcm sources in `doc/histogram.rst`, and `make accuracy` records how
+much of the statics and of the codes near transitions is the simulator's in
+`doc/accuracy.rst`. The datasheet gives the mean and sigma of the offset and gain errors at
+each corner and the source limits of vref and vcm.
 
 The drawn blocks pass KLayout's DRC deck and Magic's full rules with no error, and LVS matches
-all three (ft_bootstrap 11 devices, ft_refswitch 20, ft_caparray 35; areas 496, 565 and
-1710 um2). The four planted faults are caught: ota_zero_lost (C1 of the OTA wired straight to
-its output) fails the stability row, cs_top_on_sum (a Cs top plate strapped to the summing node
-in the layout script) fails LVS, s1e_late (the output-plate switch of Cs opening with the
-input switch, which loses bottom-plate sampling) fails row inl with 1.73 LSB at tt and
-2.07 LSB at ff_hot, and drdy_after_cut (power-down forgetting a pending completion) fails row
-logic_bench. The main configuration ends SIGNOFF OPEN, because what fails
-stands in `signoff/pending` with its reason. The front-end configuration ends SIGNOFF PASS.
-The crossings of the specification's ranges are recorded in `doc/crossings.rst`.
+all six. The five planted faults are caught: ota_zero_lost (C1 of the OTA wired straight to
+its output, in its schematic and its layout script) fails the stability row, cs_top_on_sum (a
+Cs top plate strapped to the summing node in the layout script) fails LVS, s1e_late (the
+output-plate switch of Cs opening with the input switch, which loses bottom-plate sampling)
+fails row inl, model_fit_no_injection (the fit leaving the switches' injected charge out of the
+model) fails row model_static_error, and drdy_after_cut (power-down forgetting a pending
+completion) fails row logic_bench. The main configuration ends SIGNOFF OPEN, because what
+fails stands in `signoff/pending` with its reason. The configurations of the drawn blocks end
+SIGNOFF PASS. The crossings of the specification's ranges are recorded in `doc/crossings.rst`
+for the blocks as they were then.
 
 ### Simulation cost
 
@@ -171,8 +174,9 @@ again. Together they add about 30 CPU minutes to `.ci/run`, faults included.
 The conversion bench writes the phases, the bootstrapped gate, the integrator output and the
 decision into `conversion.raw`, and `benches/waveforms.py` reads them for the first conversion
 after wake-up (`python3 benches/waveforms.py RAW`; its figures are printed with each
-conversion run). In the run above, at tt for 5 mV, 500 mV and 990 mV and at ss_cold and ff_hot
-for 500 mV, schematic with the drawn blocks extracted:
+conversion run). In the run of commit 1feff15, when only ft_bootstrap, ft_refswitch and
+ft_caparray were drawn, at tt for 5 mV, 500 mV and 990 mV and at ss_cold and ff_hot for
+500 mV, schematic with the drawn blocks extracted:
 
 - Phases: phase 1 (phi1, s1e) and phase 2 (s2e, sh2e) never overlap. The smallest gap
   between them is 4.6 ns at ff_hot, 5.3 ns at tt and 8.0 ns at ss_cold.
@@ -218,29 +222,34 @@ the self-checking testbench in Icarus, and prints the failed checks and the unkn
 `make signoff` runs every row of `signoff/fluxtally.toml` at every corner. Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`, with its reason and best figure. `bash .ci/run` builds everything from
-source, runs both sign-off configurations and the tests side by side, and prints its wall and
-CPU time.
+source, runs every sign-off configuration in `signoff/` and the tests side by side, and prints
+its wall and CPU time.
 
 `make histogram` runs the model's histogram test at every corner, records the figures with
 the commit in `doc/histogram.rst`, also when a corner fails, and draws
 `doc/plots/linearity.png`. The datasheet, `doc/datasheet.rst`, includes both.
 
+`make accuracy` runs the statics at half their tolerance and whole conversions at reltol 1e-4
+and next to the model's transitions, and records them in `doc/accuracy.rst` (about 90 CPU
+minutes; `make accuracy CORES=2` takes fewer cores). `make sources` records the model's INL
+over a grid of vref and vcm source resistances and decoupling in `doc/sources.rst`.
+
 `make layout` writes the GDS of the drawn blocks into `build/layout/` from the Magic scripts,
-and `make layout-plots` draws them. `make simcost`, `make crossings`, `make histogram` and
-`make plots` are recorded runs outside CI.
+and `make layout-plots` draws them. `make simcost`, `make crossings`, `make histogram`,
+`make accuracy`, `make sources` and `make plots` are recorded runs outside CI.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells as xschem schematics, and the scripts that write the capacitor array and the phase generator |
-| `layout/` | Magic Tcl scripts of ft_bootstrap, ft_refswitch and ft_caparray, and the PNG drawer |
+| `layout/` | Magic Tcl scripts of ft_bootstrap, ft_refswitch, ft_caparray, ft_ota, ft_comparator and ft_bias, their drawing helpers, and the PNG drawer |
 | `spice/` | `ft_core` and `fluxtally`, hand-written SPICE |
 | `rtl/` | `ft_controller` and its d_cosim wrapper |
-| `model/` | the real-number model `ft_model`, its code-record testbench, its block decks, the parameter fit and the linearity and agreement benches |
+| `model/` | the real-number model `ft_model`, its code-record testbench, its block decks, the parameter fit and statics, the linearity and agreement benches, and the histogram, source and accuracy records |
 | `flow/` | the controller's OpenROAD flow configuration, constraints and script |
 | `benches/` | ngspice testbenches, the front-end fixture, the controller's logic testbench and its runner, the first_timing bench, the histogram analysis, and the measurement code their post scripts use |
 | `tests/` | pytest tests of the measurement, fit, histogram, flow and runner code and of the model, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
+| `signoff/` | the main sign-off configuration, one for each drawn block or group of blocks, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing runs |
-| `doc/` | datasheet, histogram record, design review table, crossing results, notes on design failures, and `plots/` |
+| `doc/` | datasheet, histogram, source and accuracy records, design review table, crossing results, notes on design failures, and `plots/` |
