@@ -39,9 +39,9 @@ if ok < 0.5
   quit 1
 end
 
-* Nominal currents of the tt design. The tail has 16 unit fingers against the 5 of the input
-* diode at 5 uA, and each folding source is 8 times the 2 uA replica M3, which the 2 uA sink
-* M5 sets at 2 of the 5 input fingers.
+* Nominal currents of the tt design. The tail is 40 um against the 12.5 um of the input diode
+* at 5 uA, and each folding source is 8 times the 2 uA replica M3, which the 2 uA sink M5 sets
+* at 2 of the 5 input fingers.
 let ibias_nominal_ua = 5
 let tail_nominal_ua = 16
 let fold_nominal_ua = 16

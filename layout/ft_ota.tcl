@@ -13,44 +13,49 @@ source [file join [file dirname [info script]] draw.tcl]
 # nets of its diffusion strips left to right. A unit with gate and strips on
 # one rail is a dummy. Units narrower than 2 um reach the tracks below the
 # row, the others the tracks over it. ring_open and ring_close draw the input
-# pair's own guard ring around the rows between them, and well_top the last
-# well tap.
+# pair's own guard ring around the rows between them, mirror_tap a substrate
+# tap over the mirror row, which keeps the 16 um cascodes within 15 um of a
+# tap, and well_top the last well tap.
+#
+# Magic extracts every finger as a device of its own, so the matched devices
+# take few wide fingers. The tail keeps 12 narrow fingers because the kit's
+# model bins by finger width. Against the 2.5 um fingers of ft_bias's diode,
+# tail fingers of 8 um or more carry 8 to 26 % too much current, 3.33 um
+# fingers under 3 %.
 set rows {
     tail_low psd {} {avss tail} {vbn} {
-        M0A nfet_01v8 2.5 4 4 vbn {avss tail avss tail avss}
-        M0B nfet_01v8 2.5 4 4 vbn {avss tail avss tail avss}
+        M0A nfet_01v8 3.33 4 6 vbn {avss tail avss tail avss tail avss}
     }
     tail_high psd {} {avss tail} {vbn} {
-        M0C nfet_01v8 2.5 4 4 vbn {avss tail avss tail avss}
-        M0D nfet_01v8 2.5 4 4 vbn {avss tail avss tail avss}
+        M0B nfet_01v8 3.33 4 6 vbn {avss tail avss tail avss tail avss}
     }
     ring_open {} {} {} {} {}
     pair_low {} {} {f1 f2 avss tail} {inp inn} {
-        DP1 nfet_01v8_lvt 7.5 1 1 avss {avss avss}
-        M1A nfet_01v8_lvt 7.5 1 2 inp {tail f1 tail}
-        M2A nfet_01v8_lvt 7.5 1 2 inn {tail f2 tail}
-        M2B nfet_01v8_lvt 7.5 1 2 inn {tail f2 tail}
-        M1B nfet_01v8_lvt 7.5 1 2 inp {tail f1 tail}
-        DP2 nfet_01v8_lvt 7.5 1 1 avss {avss avss}
+        DP1 nfet_01v8_lvt 15 1 1 avss {avss avss}
+        M1A nfet_01v8_lvt 15 1 1 inp {tail f1}
+        M2A nfet_01v8_lvt 15 1 1 inn {tail f2}
+        M2B nfet_01v8_lvt 15 1 1 inn {f2 tail}
+        M1B nfet_01v8_lvt 15 1 1 inp {f1 tail}
+        DP2 nfet_01v8_lvt 15 1 1 avss {avss avss}
     }
     pair_high {} {} {f1 f2 avss tail} {inp inn} {
-        DP3 nfet_01v8_lvt 7.5 1 1 avss {avss avss}
-        M2C nfet_01v8_lvt 7.5 1 2 inn {tail f2 tail}
-        M1C nfet_01v8_lvt 7.5 1 2 inp {tail f1 tail}
-        M1D nfet_01v8_lvt 7.5 1 2 inp {tail f1 tail}
-        M2D nfet_01v8_lvt 7.5 1 2 inn {tail f2 tail}
-        DP4 nfet_01v8_lvt 7.5 1 1 avss {avss avss}
+        DP3 nfet_01v8_lvt 15 1 1 avss {avss avss}
+        M2C nfet_01v8_lvt 15 1 1 inn {tail f2}
+        M1C nfet_01v8_lvt 15 1 1 inp {tail f1}
+        M1D nfet_01v8_lvt 15 1 1 inp {f1 tail}
+        M2D nfet_01v8_lvt 15 1 1 inn {f2 tail}
+        DP4 nfet_01v8_lvt 15 1 1 avss {avss avss}
     }
     ring_close {} {} {} {} {}
     mirror psd {avss pwrdn out tail f1 f2 x} {avss y1 y2 x out} {x vbnc pd_n pwrdn} {
         DM1 nfet_01v8 7 3 1 avss {avss avss}
         M9A nfet_01v8 7 3 1 x {avss y1}
         M10A nfet_01v8 7 3 1 x {avss y2}
-        M10B nfet_01v8 7 3 1 x {avss y2}
-        M9B nfet_01v8 7 3 1 x {avss y1}
+        M10B nfet_01v8 7 3 1 x {y2 avss}
+        M9B nfet_01v8 7 3 1 x {y1 avss}
         DM2 nfet_01v8 7 3 1 avss {avss avss}
-        M7 nfet_01v8 8 1 2 vbnc {y1 x y1}
-        M8 nfet_01v8 8 1 2 vbnc {y2 out y2}
+        M7 nfet_01v8 16 1 1 vbnc {y1 x}
+        M8 nfet_01v8 16 1 1 vbnc {y2 out}
         M12 nfet_01v8 0.5 0.5 1 pd_n {avss pwrdn}
         M13 nfet_01v8 1 0.5 1 pwrdn {avss out}
         M14 nfet_01v8 0.42 0.5 1 pwrdn {avss tail}
@@ -58,23 +63,20 @@ set rows {
         M16 nfet_01v8 0.42 0.5 1 pwrdn {avss f2}
         M17 nfet_01v8 0.42 0.5 1 pwrdn {avss x}
     }
-    fold_low nsd {} {avdd f1 f2 x out} {vbp vbpc} {
-        DF1 pfet_01v8 10 3.5 1 avdd {avdd avdd}
-        M4A pfet_01v8 10 3.5 2 vbp {avdd f2 avdd}
-        M3A pfet_01v8 10 3.5 2 vbp {avdd f1 avdd}
-        M3B pfet_01v8 10 3.5 2 vbp {avdd f1 avdd}
-        M4B pfet_01v8 10 3.5 2 vbp {avdd f2 avdd}
-        DF2 pfet_01v8 10 3.5 1 avdd {avdd avdd}
-        M5 pfet_01v8 10 0.5 2 vbpc {f1 x f1}
-        M6 pfet_01v8 10 0.5 2 vbpc {f2 out f2}
-    }
-    fold_high nsd {avdd pwrdn} {avdd f1 f2} {vbp pd_n} {
-        DF3 pfet_01v8 10 3.5 1 avdd {avdd avdd}
-        M3C pfet_01v8 10 3.5 2 vbp {avdd f1 avdd}
-        M4C pfet_01v8 10 3.5 2 vbp {avdd f2 avdd}
-        M4D pfet_01v8 10 3.5 2 vbp {avdd f2 avdd}
-        M3D pfet_01v8 10 3.5 2 vbp {avdd f1 avdd}
-        DF4 pfet_01v8 10 3.5 1 avdd {avdd avdd}
+    mirror_tap {} {} {} {} {}
+    fold nsd {avdd pwrdn} {avdd f1 f2 x out} {vbp vbpc pd_n} {
+        DF1 pfet_01v8 20 3.5 1 avdd {avdd avdd}
+        M3A pfet_01v8 20 3.5 1 vbp {avdd f1}
+        M4A pfet_01v8 20 3.5 1 vbp {avdd f2}
+        M4B pfet_01v8 20 3.5 1 vbp {f2 avdd}
+        M3B pfet_01v8 20 3.5 1 vbp {f1 avdd}
+        M3C pfet_01v8 20 3.5 1 vbp {avdd f1}
+        M4C pfet_01v8 20 3.5 1 vbp {avdd f2}
+        M4D pfet_01v8 20 3.5 1 vbp {f2 avdd}
+        M3D pfet_01v8 20 3.5 1 vbp {f1 avdd}
+        DF2 pfet_01v8 20 3.5 1 avdd {avdd avdd}
+        M5 pfet_01v8 20 0.5 1 vbpc {f1 x}
+        M6 pfet_01v8 20 0.5 1 vbpc {f2 out}
         M11 pfet_01v8 1 0.5 1 pd_n {avdd pwrdn}
     }
     well_top {} {} {} {} {}
@@ -160,6 +162,11 @@ foreach {name tap below over gates units} $rows {
             set trunk_x($net) [expr {$ring_x0 - 1.6 + 0.8 * $index}]
         }
         set y [expr {$ring_top + 0.41 + 0.6}]
+        continue
+    }
+    if {$name eq "mirror_tap"} {
+        rail psd avss [expr {$left - 0.3}] $y [expr {$right + 0.3}]
+        set y [expr {$y + 0.41 + 0.75}]
         continue
     }
     if {$name eq "well_top"} {

@@ -14,55 +14,55 @@ C {devices/ipin.sym} -400 -1060 0 0 {name=p_vbnc lab=vbnc}
 C {devices/ipin.sym} -400 -1020 0 0 {name=p_vbp lab=vbp}
 C {devices/ipin.sym} -400 -980 0 0 {name=p_vbpc lab=vbpc}
 C {devices/ipin.sym} -400 -940 0 0 {name=p_pd_n lab=pd_n}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=1 W=60 nf=6 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=1 W=60 nf=4 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l2 sig_type=std_logic lab=f1}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=avss}
-T {low-Vt pair at the 60 um2 minimum, because its gate capacitance sets the reset-loop pole} 90 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M2 L=1 W=60 nf=6 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {low-Vt pair at the 60 um2 minimum, because its gate capacitance sets the reset-loop pole, four 15 um fingers for the common-centroid rows} 90 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M2 L=1 W=60 nf=4 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l5 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l6 sig_type=std_logic lab=f2}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l7 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=avss}
 T {matches M1} 490 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=M0 L=4 W=40 nf=16 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=M0 L=4 W=40 nf=12 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 300 0 0 {name=l9 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 220 270 0 1 {name=l10 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 220 330 0 1 {name=l11 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 220 300 0 1 {name=l12 sig_type=std_logic lab=avss}
-T {16 fingers against 5 in ft_bias gives 16 uA, wide and long for 0.1 V headroom} 290 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -900 0 0 {name=M3 L=3.5 W=80 nf=8 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {40 um against 12.5 um in ft_bias gives 16 uA, wide and long for 0.1 V headroom, 3.33 um fingers stay in the width bin of the 2.5 um diode fingers} 290 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -900 0 0 {name=M3 L=3.5 W=80 nf=4 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 -900 0 0 {name=l13 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 20 -870 0 1 {name=l14 sig_type=std_logic lab=f1}
 C {devices/lab_pin.sym} 20 -930 0 1 {name=l15 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 20 -900 0 1 {name=l16 sig_type=std_logic lab=avdd}
-T {16 uA, 280 um2 for offset, low Vdsat for the upper output range} 90 -910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -900 0 0 {name=M4 L=3.5 W=80 nf=8 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {16 uA, 280 um2 for offset, low Vdsat for the upper output range, four 20 um fingers interdigitated with M4} 90 -910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -900 0 0 {name=M4 L=3.5 W=80 nf=4 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 -900 0 0 {name=l17 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 420 -870 0 1 {name=l18 sig_type=std_logic lab=f2}
 C {devices/lab_pin.sym} 420 -930 0 1 {name=l19 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 420 -900 0 1 {name=l20 sig_type=std_logic lab=avdd}
 T {matches M3} 490 -910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=M5 L=0.5 W=20 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=M5 L=0.5 W=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=l21 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 20 -570 0 1 {name=l22 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 20 -630 0 1 {name=l23 sig_type=std_logic lab=f1}
 C {devices/lab_pin.sym} 20 -600 0 1 {name=l24 sig_type=std_logic lab=avdd}
-T {short cascode keeps the folding-node pole high, 20 um for headroom at the 1.30 V top of the output range at ss_cold} 90 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -600 0 0 {name=M6 L=0.5 W=20 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {short cascode keeps the folding-node pole high, 20 um for headroom at the 1.30 V top of the output range at ss_cold, one finger} 90 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -600 0 0 {name=M6 L=0.5 W=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 -600 0 0 {name=l25 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 420 -570 0 1 {name=l26 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 420 -630 0 1 {name=l27 sig_type=std_logic lab=f2}
 C {devices/lab_pin.sym} 420 -600 0 1 {name=l28 sig_type=std_logic lab=avdd}
 T {matches M5} 490 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=M7 L=1 W=16 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=M7 L=1 W=16 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l29 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l30 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l31 sig_type=std_logic lab=y1}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l32 sig_type=std_logic lab=avss}
-T {cascode at 1 uA/um, density matched in ft_bias} 90 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=M8 L=1 W=16 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {cascode at 1 uA/um, density matched in ft_bias, one finger} 90 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=M8 L=1 W=16 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 -300 0 0 {name=l33 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 420 -330 0 1 {name=l34 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 420 -270 0 1 {name=l35 sig_type=std_logic lab=y2}
