@@ -25,11 +25,11 @@ set num_threads=1
 * The steps are read to 0.1 mV, which the default reltol does not hold at 0.9 V.
 option reltol=3e-4
 save v(xfe.xcore.out) v(dvdd) v(avdd)
-tran 5n 3.35u
+tran 5n 3.1u
 let half_dvdd = 0.5 * v(dvdd)[0]
 let half_vdd = 0.5 * v(avdd)[0]
 
-* integrator output in phase 1 of cycles 3 to 13
+* integrator output in phase 1 of cycles 3 to 12
 meas tran m3 find v(xfe.xcore.out) at=820n
 meas tran m4 find v(xfe.xcore.out) at=1070n
 meas tran m6 find v(xfe.xcore.out) at=1570n
@@ -38,7 +38,6 @@ meas tran m8 find v(xfe.xcore.out) at=2070n
 meas tran m9 find v(xfe.xcore.out) at=2320n
 meas tran m11 find v(xfe.xcore.out) at=2820n
 meas tran m12 find v(xfe.xcore.out) at=3070n
-meas tran m13 find v(xfe.xcore.out) at=3320n
 
 * steps and levels after cycle 0, against the comparator threshold at vcm
 let low_v0_v = m4 - 0.9
