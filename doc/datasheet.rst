@@ -147,7 +147,7 @@ the figure (see `Runs`_).
      -
    * - Code error at 5, 500 and 990 mV
      - +/-2 LSB
-     - +1 LSB (5 mV, code 2), 0 at 500 and 990 mV
+     - +1 LSB (5 and 990 mV, codes 2 and 254), 0 at 500 mV
      - tt
      - schematic + drawn
      - A
@@ -159,25 +159,25 @@ the figure (see `Runs`_).
      - A
    * - Offset error, 30 mismatch samples
      - +/-2 LSB
-     - -1.14 LSB
+     - -0.87 LSB
      - ff_hot
      - schematic + drawn
      - A
    * - Gain error, 30 mismatch samples
      - +/-2 LSB
-     - +0.125 LSB
+     - +0.126 LSB
      - ff_hot
      - schematic + drawn
      - A
    * - DNL
      - 0.5 LSB
-     - 0.007 LSB
+     - 0.008 LSB
      - ff_hot
      - model
      - C
    * - INL, end-point fit
      - 1 LSB (0.5 LSB stretch)
-     - 0.030 LSB
+     - 0.035 LSB
      - ff_hot
      - model
      - C
@@ -189,13 +189,13 @@ the figure (see `Runs`_).
      - C
    * - Static INL of the front end, nine inputs, end-point fit
      - 1 LSB
-     - 0.057 LSB
+     - 0.055 LSB
      - ff_hot
      - schematic + drawn
      - A
    * - Model against the static transfer, six inputs outside the fit
      - 0.1 LSB
-     - 0.030 LSB
+     - 0.022 LSB
      - ff_hot
      - model and schematic + drawn
      - A
@@ -207,13 +207,13 @@ the figure (see `Runs`_).
      - A
    * - Analog supply current, converting at 500 mV
      - 150 uA
-     - 47.3 uA
+     - 46.3 uA
      - tt
      - schematic + drawn
      - A
    * - Analog supply current in power-down, clock running
      - 1 uA
-     - 6.5 nA
+     - 7.9 nA
      - ff_hot
      - schematic + drawn
      - A
@@ -225,25 +225,25 @@ the figure (see `Runs`_).
      - A
    * - Sampled input error 100 ns into phase 1
      - 1 mV
-     - 0.076 mV
+     - 0.079 mV
      - ff_hot, 0 V
      - extracted, fixture schematic
      - B
    * - OTA phase margin (hold, integrate, reset)
      - 60 deg min
-     - 74.6 deg
+     - 71.4 deg
      - ff_hot
      - schematic + drawn
      - A
    * - OTA DC gain
      - 66 dB min
-     - 71.4 dB
+     - 72.8 dB
      - ss_cold
      - extracted, fixture schematic
      - B
    * - OTA output range (gain at least 60 dB)
      - 0.45 to 1.30 V
-     - 0.313 to 1.309 V
+     - 0.309 to 1.319 V
      - ss_cold
      - extracted, fixture schematic
      - B
@@ -255,7 +255,7 @@ the figure (see `Runs`_).
      - B
    * - Bias currents into the OTA against 16 uA
      - +/-10 %
-     - -3.4 %
+     - -6.4 %
      - ss_cold
      - extracted, fixture schematic
      - B
@@ -269,7 +269,7 @@ the figure (see `Runs`_).
      -
      - 31 uV rms (0.008 LSB)
      - ff_hot
-     - schematic + drawn
+     - schematic, with the first three drawn blocks extracted
      - D
    * - Controller: failed checks and unknown outputs
      - 0
@@ -321,8 +321,8 @@ Offset and gain over mismatch
 
 The table gives the mean and the sample standard deviation of the offset and gain errors over
 the 30 mismatch samples of each corner (``benches/transfer_stats.py`` on the transfer runs of
-run A). The worst offset lies about 2.4 sigma from the mean. Offset cancellation is not part
-of this macro.
+run A). The worst offset lies about 1.5 sigma from the mean of its corner, and a bound of
+4.5 sigma reaches about -2.1 LSB at ff_hot. Offset cancellation is not part of this macro.
 
 .. list-table::
    :header-rows: 1
@@ -333,20 +333,20 @@ of this macro.
      - Gain mean
      - Gain sigma
    * - tt
-     - -0.207 LSB
-     - 0.379 LSB
-     - +0.043 LSB
-     - 0.022 LSB
+     - -0.298 LSB
+     - 0.378 LSB
+     - +0.033 LSB
+     - 0.025 LSB
    * - ss_cold
-     - -0.153 LSB
-     - 0.368 LSB
-     - +0.053 LSB
-     - 0.009 LSB
+     - -0.236 LSB
+     - 0.369 LSB
+     - +0.048 LSB
+     - 0.008 LSB
    * - ff_hot
-     - -0.200 LSB
-     - 0.402 LSB
-     - +0.056 LSB
-     - 0.033 LSB
+     - -0.292 LSB
+     - 0.392 LSB
+     - +0.032 LSB
+     - 0.038 LSB
 
 Reference and common-mode sources
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -466,7 +466,7 @@ Runs
 
 A
   ``signoff run signoff/fluxtally.toml`` inside ``bash .ci/run`` on a fresh clone of commit
-  a05dd73 (transistor benches with every leaf but ft_phases extracted, the controller's
+  94e07f9 (transistor benches with every leaf but ft_phases extracted, the controller's
   bench and flow, and the model's benches).
 B
   ``signoff run`` of ``signoff/ft_frontend.toml``, ``ft_ota.toml``, ``ft_comparator.toml`` and
@@ -475,7 +475,9 @@ B
 C
   ``make histogram``, recorded in the table above with its commit.
 D
-  The ``noise`` bench of run A at each corner.
+  ``signoff sim signoff/fluxtally.toml noise --corner CORNER`` for each corner at commit
+  5a593fa, before the OTA, comparator and bias were drawn. The bench has no row, so run A does
+  not run it.
 
 Known limitations
 -----------------

@@ -60,7 +60,7 @@ channel by the time drdy rises.
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` on a fresh clone of commit a05dd73, which
+Every figure below comes from one `bash .ci/run` on a fresh clone of commit 94e07f9, which
 runs `signoff run` on each configuration in `signoff/`, except where a row names its own run.
 Every leaf but ft_phases is drawn in Magic (`layout/`) and simulated from its extracted netlist
 (capacitance only). ft_phases is the xschem netlist with its estimated wire loads, the
@@ -73,24 +73,24 @@ the corners and inputs the row names; tt is 1.8 V and 27 C, ss_cold 1.62 V and -
 
 | Row | Limit | Worst | Where | View | Status |
 |---|---|---|---|---|---|
-| conversion_typical: code minus ideal code, first conversion after wake-up | within +/-2 LSB | +1 LSB at 5 mV (code 2), 0 at 500 and 990 mV | tt | schematic + drawn | met |
+| conversion_typical: code minus ideal code, first conversion after wake-up | within +/-2 LSB | +1 LSB at 5 mV and 990 mV (codes 2 and 254), 0 at 500 mV | tt | schematic + drawn | met |
 | conversion_corners: the same at 500 mV | within +/-2 LSB | 0 LSB | all three corners | schematic + drawn | met |
-| supply_current: avdd current over one conversion | at most 150 uA | 47.3 uA | tt, 500 mV | schematic + drawn | met |
+| supply_current: avdd current over one conversion | at most 150 uA | 46.3 uA | tt, 500 mV | schematic + drawn | met |
 | wakeup: en to the first conversion that starts with the bias and OTA settled | at most 10 us | 5.40 us | ss_cold | schematic + drawn | met |
-| powerdown_current: avdd current in power-down, clock running | at most 1 uA | 6.5 nA | ff_hot | schematic + drawn | met |
-| settling (ft_frontend): sampled input error 100 ns into phase 1 | at most 1 mV | 0.076 mV | ff_hot, 0 V | extracted, fixture schematic | met |
-| offset_error: 30 mismatch samples a corner | within +/-2 LSB | -1.14 LSB | ff_hot, sample 16 | schematic + drawn | met |
-| gain_error: 30 mismatch samples a corner | within +/-2 LSB | +0.125 LSB | ff_hot, sample 24 | schematic + drawn | met |
-| stability: OTA phase margin, hold, integrate and reset | at least 60 deg | 74.6 deg | ff_hot | schematic + drawn | met |
-| dnl: largest DNL of the 108816-sample histogram | at most 0.5 LSB | 0.007 LSB | ff_hot | model | met |
+| powerdown_current: avdd current in power-down, clock running | at most 1 uA | 7.9 nA | ff_hot | schematic + drawn | met |
+| settling (ft_frontend): sampled input error 100 ns into phase 1 | at most 1 mV | 0.079 mV | ff_hot, 0 V | extracted, fixture schematic | met |
+| offset_error: 30 mismatch samples a corner | within +/-2 LSB | -0.87 LSB | ff_hot, sample 9 | schematic + drawn | met |
+| gain_error: 30 mismatch samples a corner | within +/-2 LSB | +0.126 LSB | ff_hot, sample 10 | schematic + drawn | met |
+| stability: OTA phase margin, hold, integrate and reset | at least 60 deg | 71.4 deg | ff_hot | schematic + drawn | met |
+| dnl: largest DNL of the 108816-sample histogram | at most 0.5 LSB | 0.008 LSB | ff_hot | model | met |
 | missing_codes: codes 1 to 254 without a hit | none | 0 | every corner | model | met |
-| inl: largest INL, end-point fit | at most 1 LSB | 0.030 LSB | ff_hot | model | met |
-| inl_stretch | at most 0.5 LSB | 0.030 LSB | ff_hot | model | met (stretch) |
+| inl: largest INL, end-point fit | at most 1 LSB | 0.035 LSB | ff_hot | model | met |
+| inl_stretch | at most 0.5 LSB | 0.035 LSB | ff_hot | model | met (stretch) |
 | model_agreement: model code minus transistor code at 500 mV | within +/-1 LSB | 0 LSB (128 against 128) | every corner | model and schematic + drawn | met |
 | logic_bench, logic_reset: failed checks and unknown outputs of the controller bench | 0 | 0 and 0 | Icarus | RTL with the model | met |
 | flow_routing, flow_setup, flow_hold: routed controller, 5% derate | 0, at least 0 ns | 0, 70.5 ns, 0.24 ns | ss_n40C_1v60, ff_100C_1v95 | routed controller | met |
-| inl_static (own row, design review W2): static INL of the front end at nine inputs, end-point fit | at most 1 LSB | 0.057 LSB | ff_hot | schematic + drawn | met |
-| model_static_error (own row, W2): model against the static transfer at six inputs outside the fit | at most 0.1 LSB | 0.030 LSB | ff_hot | model and schematic + drawn | met |
+| inl_static (own row, design review W2): static INL of the front end at nine inputs, end-point fit | at most 1 LSB | 0.055 LSB | ff_hot | schematic + drawn | met |
+| model_static_error (own row, W2): model against the static transfer at six inputs outside the fit | at most 0.1 LSB | 0.022 LSB | ff_hot | model and schematic + drawn | met |
 | refswitch_on_resistance (own row, O1) | at most 100 kOhm | 60.8 kOhm | ss_cold | extracted | met |
 | refswitch_leakage (own row, L4) | at most 0.4 nA | 0.056 nA | ff_hot | extracted | met |
 | phase_gap (own row) | at least 3 ns | 4.34 ns | ff_hot | schematic + drawn loads | met |
@@ -100,10 +100,10 @@ the corners and inputs the row names; tt is 1.8 V and 27 C, ss_cold 1.62 V and -
 | first_timing (own row, R1): first at ft_phases before phi1 rises | at least 0 ns | 6.61 ns | ff_hot | schematic + drawn, routed controller | met |
 | bootstrap_stress (own row, O2 and W1) | at most 1.98 V | 2.012 V (MBG, vin = 0) | ff_hot | extracted | missed by 32 mV, pending |
 | bootstrap_stress_cold (own row, W1) | at most 1.98 V | 2.022 V (MXA, vin = 0) | ff_hot at -40 C | extracted | missed by 42 mV, pending |
-| ota_gain (ft_ota) | at least 66 dB | 71.4 dB | ss_cold | extracted, fixture schematic | met |
-| ota_output_low, ota_output_high (ft_ota): range with at least 60 dB of gain | 0.45 V or lower, 1.30 V or higher | 0.313 V, 1.309 V | ss_cold | extracted, fixture schematic | met |
+| ota_gain (ft_ota) | at least 66 dB | 72.8 dB | ss_cold | extracted, fixture schematic | met |
+| ota_output_low, ota_output_high (ft_ota): range with at least 60 dB of gain | 0.45 V or lower, 1.30 V or higher | 0.309 V, 1.319 V | ss_cold | extracted, fixture schematic | met |
 | comparator_decision, comparator_time (ft_comparator): 1 mV inputs | 0 errors, at most 3 ns | 0, 2.45 ns | ss_cold | extracted, fixture schematic | met |
-| bias_current (ft_bias, W10): tail and folding currents against 16 uA | within +/-10 % | -3.4 % | ss_cold | extracted, fixture schematic | met |
+| bias_current (ft_bias, W10): tail and folding currents against 16 uA | within +/-10 % | -6.4 % | ss_cold | extracted, fixture schematic | met |
 | bias_switch_drop (ft_bias, W10): ibias series switch, 30 mismatch samples | at most 50 mV | 20.6 mV | ss_cold | extracted, fixture schematic | met |
 
 The linearity rows run the model at each corner with parameters fitted in the same run to that
@@ -114,7 +114,8 @@ much of the statics and of the codes near transitions is the simulator's in
 each corner and the source limits of vref and vcm.
 
 The drawn blocks pass KLayout's DRC deck and Magic's full rules with no error, and LVS matches
-all six. The five planted faults are caught: ota_zero_lost (C1 of the OTA wired straight to
+all six (areas of 585 um2 for ft_bootstrap, 573 for ft_refswitch, 1924 for ft_caparray, 9239
+for ft_ota, 2287 for ft_comparator and 1954 for ft_bias). The five planted faults are caught: ota_zero_lost (C1 of the OTA wired straight to
 its output, in its schematic and its layout script) fails the stability row, cs_top_on_sum (a
 Cs top plate strapped to the summing node in the layout script) fails LVS, s1e_late (the
 output-plate switch of Cs opening with the input switch, which loses bottom-plate sampling)
