@@ -1,45 +1,36 @@
 ft_bootstrap terminal stress, boost and on-resistance
-
-.param vdd=1.8
+.param vdd=1.8 dvdd=1.8
 .options method=gear
+.include $ROOT/benches/frontend.spice
+.include $ROOT/build/netlist/ft_phases.spice
 
 * supplies
 vavdd avdd 0 {vdd}
 vavss avss 0 0
-vpd pd_d 0 {vdd}
-rpd pd_d pd_n 200
+vdvdd dvdd 0 {dvdd}
 
-* 4 MHz clock, phi1 high for about 123 ns of every 250 ns
-vclk clk_d 0 pulse(0 {vdd} 20n 2n 2n 123n 250n)
-rclk clk_d clk 300
+* 4 MHz clock through a standard-cell buffer, as the core receives it
+vclk_source clk_source 0 pulse(0 {dvdd} 0 1n 1n 124n 250n)
+rclk clk_source clk_drive 200
+xclk_buf clk_drive 0 0 dvdd dvdd clk sky130_fd_sc_hd__clkbuf_4
 
-* phi1 and phi1_b from a copy of the last stages of ft_phases: the slow inverter, the
-* phi1 and phi1_b drivers, and the other gates and wiring that each line drives there
-.subckt bench_phases clk phi1 phi1_b vp vn
-xn1 a1_n clk vn vn sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-xp1 a1_n clk vp vp sky130_fd_pr__pfet_01v8 L=0.25 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-xn2 a1 a1_n vn vn sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0
-xp2 a1 a1_n vp vp sky130_fd_pr__pfet_01v8 L=0.25 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.097 nrs=0.097 sa=0 sb=0 sd=0
-xn3 phi1_slow a1 vn vn sky130_fd_pr__nfet_01v8 L=15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xp3 phi1_slow a1 vp vp sky130_fd_pr__pfet_01v8 L=1.2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xn4 phi1 phi1_slow vn vn sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0
-xp4 phi1 phi1_slow vp vp sky130_fd_pr__pfet_01v8 L=0.25 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.097 nrs=0.097 sa=0 sb=0 sd=0
-xn5 phi1_b phi1 vn vn sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0
-xp5 phi1_b phi1 vp vp sky130_fd_pr__pfet_01v8 L=0.25 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0
-xa1 a1 vn sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
-xphi1 phi1 vn sky130_fd_pr__cap_mim_m3_1 W=1.8 L=1.8 MF=1 m=1
-xphi1_b phi1_b vn sky130_fd_pr__cap_mim_m3_1 W=1.9 L=1.9 MF=1 m=1
-.ends
+* pd_n, first and the decision through the controller's buffers: awake, no first cycle, and
+* decisions of 0, so that sgnd takes the input plate to avss in every phase 2
+vpd pd_pwl 0 {dvdd}
+vfirst first_pwl 0 0
+vdec dec_pwl 0 0
+xdrive dvdd pd_n first dec pd_pwl first_pwl dec_pwl ft_frontend_drive
 
-* One switch with its own phase driver, vin through 1 kOhm, the two Cs units on vs with
-* their far plate on vcm, and vs pulled to avss while phi1 = 0 by a switch of the size
-* used in ft_refswitch. The supplies pass through ammeters so that every terminal of
-* the switch has a name inside the case.
-.subckt bench_case clk avdd_in avss_in pd_in level=0
+* One switch with its own phase generator, vin through 1 kOhm, the two Cs units on vs with
+* their far plate on vcm, and vs taken to avss in phase 2 by the sgnd switch of ft_refswitch
+* at its size. The supplies pass through ammeters so that every terminal of the switch has a
+* name inside the case. The other outputs of ft_phases keep their own wire loads.
+.subckt bench_case clk first dec avdd_in avss_in pd_in level=0
 vdd_probe avdd_in avdd 0
 vss_probe avss_in avss 0
 vpd_probe pd_in pd_n 0
-xdrive clk phi1 phi1_b avdd avss bench_phases
+xphases avdd avss clk first dec pd_n phi1 phi1_b s1e s1e_b s2e s2e_b sh2e sh2e_b
++ sref sref_b sgnd shg shr shr_b srst srst_b clkc cmp ft_phases
 vsource vin_d avss {level}
 rin vin_d vin 1k
 xdut avdd avss vin vs phi1 phi1_b pd_n ft_bootstrap
@@ -47,17 +38,19 @@ xcs1 cso vs sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
 xcs2 cso vs sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
 vcm cm avss 0.9
 rcm cm cso 200
-xgnd vs phi1_b avss avss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+xgnd vs sgnd avss avss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 .ends
 
 * stress, boost and settling at vin = 0, 0.5 and 1.0 V
-x0 clk avdd avss pd_n bench_case level=0
-x5 clk avdd avss pd_n bench_case level=0.5
-x10 clk avdd avss pd_n bench_case level=1.0
+x0 clk first dec avdd avss pd_n bench_case level=0
+x5 clk first dec avdd avss pd_n bench_case level=0.5
+x10 clk first dec avdd avss pd_n bench_case level=1.0
 
-* on-resistance instances: the input held at 0, 0.5 and 1.0 V, the plate
-* 5 mV above it through an ammeter
-xdrive_ron clk phi1 phi1_b avdd avss bench_phases
+* on-resistance instances on a phase generator of their own: the input held at 0, 0.5 and
+* 1.0 V, the plate 5 mV above it through an ammeter
+xphases_ron avdd avss clk first dec pd_n phi1 phi1_b ron_s1e ron_s1e_b ron_s2e ron_s2e_b
++ ron_sh2e ron_sh2e_b ron_sref ron_sref_b ron_sgnd ron_shg ron_shr ron_shr_b ron_srst
++ ron_srst_b ron_clkc ron_cmp ft_phases
 vr0 r0in 0 0
 vt0 r0s r0in 5m
 xr0 avdd avss r0in r0s phi1 phi1_b pd_n ft_bootstrap
@@ -80,17 +73,21 @@ end
 
 * Every device of ft_bootstrap with its drain, gate and source. Nodes are named inside
 * a case, so xdut.top is the top plate and vin the input pin of that case's switch.
-set names = ( msw mfc mft mbi mbg mtg mxp mxa mxg mgp mgd )
-set drains = ( vin xdut.ft xdut.top xdut.bot xdut.bot xdut.gate xdut.xg xdut.xg xdut.xg xdut.gate xdut.gm )
-set gates = ( xdut.gate phi1_b xdut.gate xdut.gate phi1_b xdut.xg xdut.gate phi1 xdut.gate xdut.ft phi1_b )
-set sources = ( vs avdd xdut.ft vin avss xdut.top xdut.top xdut.bot xdut.bot xdut.gm avss )
+set names = ( msw mfc mft mbi mbg mtg mxp mxa mxg mgp mgd mhp mhn msp msn mrh mrl mrb mrs mra mdp mdn )
+set drains = ( vin xdut.ft xdut.top xdut.bot xdut.bot xdut.gate xdut.xg xdut.xg xdut.xg xdut.gate xdut.gm xdut.hold xdut.hold xdut.start xdut.start xdut.rail_high xdut.rail_low xdut.bleed xdut.bleed xdut.bleed xdut.ground xdut.ground )
+set gates = ( xdut.gate xdut.hold xdut.gate xdut.gate xdut.ground xdut.xg xdut.gate xdut.start xdut.gate xdut.rail_high xdut.ground phi1 phi1 xdut.hold xdut.hold xdut.rail_low xdut.rail_high xdut.rail_low pd_n xdut.rail_low xdut.start xdut.start )
+set sources = ( vs xdut.rail_high xdut.ft vin avss xdut.top xdut.top xdut.bot xdut.bot xdut.gm avss xdut.rail_high xdut.rail_low xdut.rail_high xdut.rail_low avdd avss xdut.rail_high xdut.rail_low avdd xdut.rail_high xdut.rail_low )
 set inputs = ( phi1 phi1_b pd_n )
 set cases = ( x0 x5 x10 )
 set levels = ( 0.0 0.5 1.0 )
+if $#drains ne $#names or $#gates ne $#names or $#sources ne $#names
+  echo "error: device lists differ in length, no figures"
+  quit 1
+end
 
 * Sweep every pair of every device in the three cases, from the start-up on. Pairs with a
-* phase input on one side are also kept apart: they hold the full supply in any design,
-* and the line's own overshoot adds to them.
+* phase input or pd_n on one side are also kept apart, because the line's own overshoot
+* adds to them.
 let worst = 0
 let inner = 0
 set worst_device = none
@@ -196,6 +193,8 @@ let half = v(avdd)[0] / 2
 let boost_ratio = 10
 let settle_max = 0
 let cb_drop = 10
+let rail_drop = 10
+let rail_low = 10
 let c = 1
 foreach case $cases
   set ci = "$&c"
@@ -211,13 +210,23 @@ foreach case $cases
   let vboost = -1
   let vtop = -1
   let vbot = -1
+  let vhigh = -1
+  let vlow = -1
   meas tran vsample find v({$case}.vs) at=$&t_on
   meas tran vboost find v({$case}.xdut.gate) at=$&t_on
   meas tran vtop find v({$case}.xdut.top) at=$&t_off
   meas tran vbot find v({$case}.xdut.bot) at=$&t_off
-  if vsample < -0.5 or vboost < 0 or vtop < 0 or vbot < -0.5
-    echo "error: sample, gate or capacitor of $case not read, no figures"
+  meas tran vhigh find v({$case}.xdut.rail_high) at=$&t_off
+  meas tran vlow find v({$case}.xdut.rail_low) at=$&t_off
+  if vsample < -0.5 or vboost < 0 or vtop < 0 or vbot < -0.5 or vhigh < 0 or vlow < 0
+    echo "error: sample, gate, capacitor or rails of $case not read, no figures"
     quit 1
+  end
+  if v(avdd)[0] - vhigh < rail_drop
+    let rail_drop = v(avdd)[0] - vhigh
+  end
+  if vlow < rail_low
+    let rail_low = vlow
   end
   let drop = v(avdd)[0] - vtop + vbot
   if drop < cb_drop
@@ -238,6 +247,8 @@ end
 echo "settle_max_mv = $&settle_max"
 echo "boost_ratio = $&boost_ratio"
 echo "cb_drop_v = $&cb_drop"
+echo "rail_high_drop_v = $&rail_drop"
+echo "rail_low_v = $&rail_low"
 
 * read the on-resistance at the same instant
 let t_rise = -1

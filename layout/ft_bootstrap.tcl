@@ -6,21 +6,33 @@ box 0 0 0 0
 
 source [file join [file dirname [info script]] draw.tcl]
 
-# Device row, left to right: MFC apart in its avdd well, the three PMOS on top in one
-# well with one n-tap ring, and the xg pull-downs right beside them
+# Device row, left to right: the rail generator, the three inverters of the island,
+# MFC in its own avdd well, the three PMOS on top in one well with one n-tap ring, and
+# the xg pull-downs right beside them
 # name, model, w, l, gate, left and right source/drain, body
 set devices {
-    MFC pfet_01v8     1.0  0.5  phi1_b avdd ft   avdd
-    MGD nfet_01v8     0.42 0.15 phi1_b avss gm   avss
-    MGP nfet_01v8     1.0  0.15 ft     gm   gate avss
-    MFT pfet_01v8_hvt 0.42 0.15 gate   ft   top  top
-    MTG pfet_01v8     0.42 0.5  xg     top  gate top
-    MXP pfet_01v8     0.42 0.5  gate   top  xg   top
-    MXA nfet_01v8_lvt 1.0  0.15 phi1   xg   bot  avss
-    MXG nfet_01v8     0.42 0.15 gate   bot  xg   avss
-    MBG nfet_01v8     1.0  0.15 phi1_b avss bot  avss
-    MBI nfet_01v8_lvt 1.0  0.15 gate   bot  vin  avss
-    MSW nfet_01v8     1.0  0.15 gate   vin  vs   avss
+    MRL nfet_01v8     0.42 5    rail_high avss      rail_low  avss
+    MRH pfet_01v8     0.42 5    rail_low  avdd      rail_high avdd
+    MRB pfet_01v8     0.42 6    rail_low  rail_high bleed     avdd
+    MRA pfet_01v8     0.42 6    rail_low  bleed     avdd      avdd
+    MRS nfet_01v8     0.42 0.5  pd_n      bleed     rail_low  avss
+    MHN nfet_01v8     1.0  0.15 phi1      rail_low  hold      avss
+    MHP pfet_01v8     0.42 0.25 phi1      hold      rail_high avdd
+    MSN nfet_01v8     0.42 0.15 hold      rail_low  start     avss
+    MSP pfet_01v8     0.42 0.25 hold      start     rail_high avdd
+    MDN nfet_01v8     0.42 0.15 start     rail_low  ground    avss
+    MDP pfet_01v8     1.0  0.25 start     ground    rail_high avdd
+    MFC pfet_01v8     1.0  0.5  hold      rail_high ft        avdd
+    MGD nfet_01v8     0.42 0.15 ground    avss      gm        avss
+    MGP nfet_01v8     1.0  0.15 rail_high gm        gate      avss
+    MFT pfet_01v8_hvt 0.42 0.15 gate      ft        top       top
+    MTG pfet_01v8     0.42 0.5  xg        top       gate      top
+    MXP pfet_01v8     0.42 0.5  gate      top       xg        top
+    MXA nfet_01v8     0.5  0.15 start     xg        bot       avss
+    MXG nfet_01v8     0.42 0.15 gate      bot       xg        avss
+    MBG nfet_01v8     1.0  0.15 ground    avss      bot       avss
+    MBI nfet_01v8_lvt 1.0  0.15 gate      bot       vin       avss
+    MSW nfet_01v8     1.0  0.15 gate      vin       vs        avss
 }
 
 # The devices of the shared well, and MTG, whose gate xg is taken from its lower poly
@@ -30,19 +42,32 @@ set gate_below {MTG}
 
 # Lower tracks, counted down from the row, with their widths. The gate drains of MGP
 # and MTG each have a short stub to their link, so gate keeps one bus above the row.
-set track_of {stub_mgp 1 top 1 vs 1 ft 2 stub_mtg 2 bot 2 gm 3 xg 3 avdd 3 vin 3 avss 4}
-set track_width {1 0.3 2 0.3 3 0.3 4 0.5}
+# The island's outputs meet on short stretches of track 1 and rise to their buses.
+set track_of {
+    bleed 1 hold 1 start 1 ground 1 stub_mgp 1 top 1 vs 1
+    rail_low 2 ft 2 stub_mtg 2 bot 2
+    avdd 3 gm 3 xg 3 vin 3
+    rail_high 4
+    avss 5
+}
+set track_width {1 0.3 2 0.3 3 0.3 4 0.3 5 0.5}
 set stub_of {MGP stub_mgp MTG stub_mtg}
 
 # Upper tracks, counted up from the row
-set gate_track_of {gate 1 ft 2 phi1_b 3}
+set gate_track_of {rail_low 1 phi1 1 gate 1 rail_high 2 hold 3 start 4 ground 5}
 
 # Links between a lower and an upper track, in the gap after the named device
-set links {stub_mgp MGP gate stub_mtg MTG gate ft MFC ft}
+set links {
+    rail_low MRL rail_low rail_high MRH rail_high hold MHN hold start MSN start
+    ground MDN ground stub_mgp MGP gate stub_mtg MTG gate
+}
 
-# Place devices. The shared well gets room for its ring on both sides.
+# Place devices. The shared well gets room for its ring on both sides, and two PMOS
+# with wells of their own keep the n-well spacing between them.
 set gap 0.35
+set well_gap 1.3
 set ring_room 0.6
+set previous_well 0
 set x 0
 set half_height 0
 set pins {}
@@ -50,6 +75,11 @@ set gates {}
 set previous ""
 foreach {name model w l gate left right body} $devices {
     set in_well [expr {$name in $shared}]
+    set own_well [expr {[string match pfet* $model] && !$in_well}]
+    if {$own_well && $previous_well} {
+        set x [expr {$x + $well_gap - $gap}]
+    }
+    set previous_well $own_well
     if {$in_well && !($previous in $shared)} {
         set x [expr {$x + $ring_room}]
         set well_left $x
@@ -181,19 +211,28 @@ foreach {net px py} $pins {
     lappend span($net) $px
 }
 
-# Reach the capacitor straps, placed below, with the buses of top, bot and ft
+# Reach the capacitor straps, placed below: CH and CL under the rail generator, CF and
+# CB under the switch
 set cap_gap 1.2
+set cap_extra 1.86
+set ch_w 10
+set cl_w 10
 set cf_w 12
 set cb_w 9.5
-set cf_left 0
-set cb_left [expr {$cf_left + $cf_w + 1.86 + $cap_gap}]
-set ft_strap [expr {$device_right(MFC) + 0.6}]
-set avss_strap [expr {$cf_left + $cf_w + 1.2}]
-set top_strap [expr {$cb_left + 1.2}]
-set bot_strap [expr {$cb_left + $cb_w - 0.6}]
-lappend span(ft) $ft_strap
-lappend span(top) $top_strap
-lappend span(bot) $bot_strap
+set ch_left $device_left(MRL)
+set cl_left [expr {$ch_left + $ch_w + $cap_extra + $cap_gap}]
+set cf_left $device_left(MFC)
+set cb_left [expr {$cf_left + $cf_w + $cap_extra + $cap_gap}]
+set strap(rail_high) [expr {$ch_left + 1.2}]
+set strap(rail_low) [expr {$cl_left + 1.2}]
+set strap(ft) [expr {$device_right(MFC) + 0.6}]
+set strap(top) [expr {$cb_left + 1.2}]
+set strap(bot) [expr {$cb_left + $cb_w - 0.6}]
+set avss_straps [list [expr {$ch_left + $ch_w + 1.2}] [expr {$cl_left + $cl_w + 1.2}] \
+    [expr {$cf_left + $cf_w + 1.2}]]
+foreach net {rail_high rail_low ft top bot} {
+    lappend span($net) $strap($net)
+}
 
 # Draw the lower buses
 foreach {net track} $track_of {
@@ -232,18 +271,18 @@ foreach {net track} $gate_track_of {
     set x1 [expr {[tcl::mathfunc::max {*}$gate_span($net)] + 0.3}]
     claim gate$track $net $x0 $x1
     rect m2 $x0 [expr {$ty - 0.15}] $x1 [expr {$ty + 0.15}]
-    if {$net eq "phi1_b"} {
+    if {$net eq "phi1"} {
         pin $net m2 $x0 [expr {$ty - 0.15}] [expr {$x0 + 0.6}] [expr {$ty + 0.15}]
     }
 }
 
-# pd_n has no device here, since MFC alone isolates the boosted nodes in power-down.
-# Its pin stays for the core's port list.
-set pd_y [expr {$gate_track_y(phi1_b) + 0.55}]
-rect m2 -0.2 [expr {$pd_y - 0.15}] 0.4 [expr {$pd_y + 0.15}]
-pin pd_n m2 -0.2 [expr {$pd_y - 0.15}] 0.4 [expr {$pd_y + 0.15}]
+# phi1_b has no device here, since the island takes its phases from phi1 alone. Its
+# pin stays for the core's port list.
+set spare_y [expr {$gate_track_y(ground) + 0.55}]
+rect m2 -0.2 [expr {$spare_y - 0.15}] 0.4 [expr {$spare_y + 0.15}]
+pin phi1_b m2 -0.2 [expr {$spare_y - 0.15}] 0.4 [expr {$spare_y + 0.15}]
 
-# Place the capacitors under the lower tracks, CF on the left and CB on the right
+# Place the capacitors under the lower tracks, left to right
 set cap_top [expr {$y - 0.6}]
 proc place_cap {name side left top} {
     box values ${left}um ${top}um ${left}um ${top}um
@@ -254,8 +293,10 @@ proc place_cap {name side left top} {
     select clear
     return [expr {$top - ($y1 - $y0)}]
 }
-set cf_bottom [place_cap XCF $cf_w $cf_left $cap_top]
-set cb_bottom [place_cap XCB $cb_w $cb_left $cap_top]
+place_cap XCH $ch_w $ch_left $cap_top
+place_cap XCL $cl_w $cl_left $cap_top
+place_cap XCF $cf_w $cf_left $cap_top
+place_cap XCB $cb_w $cb_left $cap_top
 
 # Top plates on metal 4 from their tracks, which run on metal 2
 proc top_strap {x track_y plate_top} {
@@ -264,16 +305,19 @@ proc top_strap {x track_y plate_top} {
     rect m3 [expr {$x - 0.25}] [expr {$track_y - 0.25}] [expr {$x + 0.25}] [expr {$track_y + 0.25}]
     rect m4 [expr {$x - 0.25}] [expr {$plate_top - 1.0}] [expr {$x + 0.25}] [expr {$track_y + 0.165}]
 }
-top_strap $ft_strap $track_y(2) [expr {$cap_top - 0.4}]
-top_strap $top_strap $track_y(1) [expr {$cap_top - 0.4}]
+foreach net {rail_high rail_low ft top} {
+    top_strap $strap($net) $track_y([dict get $track_of $net]) [expr {$cap_top - 0.4}]
+}
 
 # Bottom plates on metal 3
 proc bottom_strap {x track_y plate_top} {
     via2 $x $track_y
     rect m3 [expr {$x - 0.2}] [expr {$plate_top - 0.2}] [expr {$x + 0.2}] [expr {$track_y + 0.19}]
 }
-bottom_strap $avss_strap $track_y(4) $cap_top
-bottom_strap $bot_strap $track_y(2) $cap_top
+foreach x $avss_straps {
+    bottom_strap $x $track_y([dict get $track_of avss]) $cap_top
+}
+bottom_strap $strap(bot) $track_y([dict get $track_of bot]) $cap_top
 
 # Write the layout
 select top cell
