@@ -291,13 +291,13 @@ the figure (see `Runs`_).
      - A
    * - Largest terminal voltage of the bootstrapped switch
      - 1.98 V
-     - 2.012 V (not met)
+     - 1.804 V
      - ff_hot, vin = 0
      - extracted
      - A
    * - The same at -40 C
      - 1.98 V
-     - 2.022 V (not met)
+     - 1.876 V
      - ff_hot at -40 C, vin = 0
      - extracted
      - A
@@ -482,10 +482,12 @@ D
 Known limitations
 -----------------
 
-- The bootstrapped switch's largest terminal voltage reaches 2.012 V at ff_hot and 2.022 V at
-  ff_hot with -40 C, at vin = 0, on MBG and MXA, whose gates are phase inputs that overshoot
-  avdd at their drivers' edges while bot and xg dip below avss. The pairs across the boosted
-  nodes stay at 1.920 and 1.946 V. Both rows stay pending in ``signoff/pending`` with their
-  recorded attempts.
+- The bootstrapped switch keeps its gates between two local rails inside the supplies, which
+  costs boost: its on-resistance reaches about 2.5 kOhm at ss_cold, and the rails draw 2 to
+  3 uA while the macro is awake.
+- Inside ft_phases, the long-channel delay stage throws phi1_slow about 1 V past both supplies
+  at each of its edges (3.09 V at ff_hot with -40 C, design note "Bootstrap terminal stress at
+  the turn-off edge"), which puts more than the supply on the gate of the phi1 driver. No row
+  covers ft_phases' own devices yet.
 - ft_phases is still a schematic with estimated wire loads, and the wiring between the leaves
   inside ft_core is not drawn yet.

@@ -221,12 +221,12 @@ Q5. Figures named in the last column come from the runs listed in the README.
      - high
      - The boost capacitor of ft_bootstrap held the whole supply, so MTG, MXP and MCH sat at
        avdd every cycle: 2.037 V at ff_hot and 2.044 V at ff_hot with temp = -40.
-     - A flying capacitor charged to avdd refills the boost capacitor, which then sits 0.12 to
-       0.18 V below avdd, so no boosted pair holds the whole supply (design note "Bootstrap
-       terminal stress at the turn-off edge").
-     - Rows bootstrap_stress and bootstrap_stress_cold at vin 0, 0.5 and 1.0 V. The boosted
-       pairs reach 1.920 and 1.946 V. Both rows still miss on the devices whose gate is a phase
-       input (2.012 and 2.022 V) and stay pending with their attempts.
+     - A flying capacitor refills the boost capacitor from a local rail, and every gate that
+       swings between the supplies is driven from local inverters between two rails held about
+       0.2 V inside avdd and avss, so no terminal pair holds the whole supply, edges included
+       (design note "Bootstrap terminal stress at the turn-off edge").
+     - Rows bootstrap_stress and bootstrap_stress_cold at vin 0, 0.5 and 1.0 V: 1.804 and
+       1.876 V. Settling at every corner.
    * - W2
      - high
      - Linearity was known only from the model, whose injection bends as a parabola through
@@ -277,8 +277,8 @@ Q5. Figures named in the last column come from the runs listed in the README.
      - low
      - ft_bootstrap routed xg 18.5 um on two tracks, split its gate bus and gave its PMOS
        separate wells.
-     - MXA and MXG beside MTG and MXP, one gate bus, one n-well with one n-tap ring on top; xg
-       runs 7.8 um on one track.
+     - MXA and MXG beside MTG and MXP, one gate bus, and one n-well with one n-tap ring for the
+       devices on top.
      - ``bootstrap`` bench and LVS of ft_bootstrap.
    * - W9
      - medium
@@ -325,7 +325,7 @@ Q5. Figures named in the last column come from the runs listed in the README.
    * - Q3
      - high
      - In the off phase MTG, MXP and MCH each held exactly avdd.
-     - As W1: a bounded drop on the boost capacitor from the flying capacitor.
+     - As W1: a bounded drop on the boost capacitor, and local rails for the switching gates.
      - Rows bootstrap_stress and bootstrap_stress_cold; settling at every corner.
    * - Q4
      - high

@@ -98,8 +98,8 @@ the corners and inputs the row names; tt is 1.8 V and 27 C, ss_cold 1.62 V and -
 | phase_width (own row) | at least 110 ns | 111.1 ns | ss_cold | schematic + drawn loads | met |
 | phase_decode (own row) | 0 errors | 0 | every corner | schematic + drawn loads | met |
 | first_timing (own row, R1): first at ft_phases before phi1 rises | at least 0 ns | 6.61 ns | ff_hot | schematic + drawn, routed controller | met |
-| bootstrap_stress (own row, O2 and W1) | at most 1.98 V | 2.012 V (MBG, vin = 0) | ff_hot | extracted | missed by 32 mV, pending |
-| bootstrap_stress_cold (own row, W1) | at most 1.98 V | 2.022 V (MXA, vin = 0) | ff_hot at -40 C | extracted | missed by 42 mV, pending |
+| bootstrap_stress (own row, O2 and W1) | at most 1.98 V | 1.804 V (MGD, vin = 0) | ff_hot | extracted | met |
+| bootstrap_stress_cold (own row, W1) | at most 1.98 V | 1.876 V (MHP, vin = 0) | ff_hot at -40 C | extracted | met |
 | ota_gain (ft_ota) | at least 66 dB | 72.8 dB | ss_cold | extracted, fixture schematic | met |
 | ota_output_low, ota_output_high (ft_ota): range with at least 60 dB of gain | 0.45 V or lower, 1.30 V or higher | 0.309 V, 1.319 V | ss_cold | extracted, fixture schematic | met |
 | comparator_decision, comparator_time (ft_comparator): 1 mV inputs | 0 errors, at most 3 ns | 0, 2.45 ns | ss_cold | extracted, fixture schematic | met |
@@ -114,7 +114,7 @@ much of the statics and of the codes near transitions is the simulator's in
 each corner and the source limits of vref and vcm.
 
 The drawn blocks pass KLayout's DRC deck and Magic's full rules with no error, and LVS matches
-all six (areas of 585 um2 for ft_bootstrap, 573 for ft_refswitch, 1924 for ft_caparray, 9239
+all six (areas of 1858 um2 for ft_bootstrap, 573 for ft_refswitch, 1924 for ft_caparray, 9239
 for ft_ota, 2287 for ft_comparator and 1954 for ft_bias). The five planted faults are caught: ota_zero_lost (C1 of the OTA wired straight to
 its output, in its schematic and its layout script) fails the stability row, cs_top_on_sum (a
 Cs top plate strapped to the summing node in the layout script) fails LVS, s1e_late (the
@@ -128,47 +128,41 @@ for the blocks as they were then.
 
 ### Simulation cost
 
-`signoff run signoff/fluxtally.toml` at commit 1feff15 took 5 minutes 59 seconds of wall time
-and 46 CPU minutes on 8 cores, planted fault included. `signoff run signoff/ft_frontend.toml`
-takes under a minute. `bash .ci/run` on a fresh clone of commit 7cf6450, with an empty HOME and
-shared/ beside it, on 8 cores, was green in 447 s (7.5 minutes) of wall time and used 57 CPU
-minutes (56.9 user and 0.8 system, as `times` printed it), within the 30 minutes and 120 CPU
-minutes of design review B3. On a 2-core machine that would be about 30 minutes, an estimate
-from the CPU time that was not run there.
-
-`make simcost` on the benches of commit 7cf6450 printed the CPU time of each bench at tt, from
-the analysis time in its ngspice log (the transfer bench without mismatch, one run of each
-input where a row names several). The phases bench also ran at tt with temp = -40, which the
-row phase_gap_cold names. The refswitch bench runs a DC sweep, for which its log reports an
+`make simcost` at commit ff181c6 printed the CPU time of each bench at tt from the analysis
+time in its ngspice log (the transfer bench without mismatch, one run of each input where a
+row names several). The phases bench also ran at tt with temp = -40, which the row
+phase_gap_cold names. The refswitch bench runs a DC sweep, for which its log reports an
 analysis time of 0.0 s:
 
 ```
 folder                 bench        runs  longest run s  all runs s
-fluxtally.conversion   conversion      3          302.3       900.7
-fluxtally.phases       phases          2            7.4        13.9
-fluxtally.powerdown    powerdown       1           38.0        38.0
+fluxtally.conversion   conversion      3          380.0      1082.6
+fluxtally.phases       phases          2            8.7        17.1
+fluxtally.powerdown    powerdown       1           52.0        52.0
 fluxtally.refswitch    refswitch       1            0.0         0.0
-fluxtally.sampling     sampling        3            6.5        18.9
-fluxtally.stability    stability       1            0.9         0.9
-fluxtally.transfer     transfer        1           10.0        10.0
-fluxtally.wakeup       wakeup          1           87.7        87.7
-ft_frontend.sampling   sampling        3            5.8        17.3
-total CPU time of the analyses: 1087 s (18.1 min)
+fluxtally.sampling     sampling        3            7.5        21.8
+fluxtally.stability    stability       1            3.1         3.1
+fluxtally.transfer     transfer        1           15.5        15.5
+fluxtally.wakeup       wakeup          1          154.7       154.7
+ft_frontend.sampling   sampling        3            5.6        16.3
+total CPU time of the analyses: 1363 s (22.7 min)
 ```
 
-A whole-circuit conversion takes 5.0 CPU minutes at most and a transfer sample 10 CPU seconds,
-within the 7 minutes and 20 seconds of the CI budget. Before this work the same runs took 27
-to 31 and about 60 (design note "Simulation time over the CI budget"). The transfer bench has
-since moved to reltol 3e-4 for its 0.1 mV steps, which takes a sample to about 13 CPU seconds
-at ff_hot (design note "Block runs of the model").
+A whole-circuit conversion takes 6.3 CPU minutes and a transfer sample 15.5 CPU seconds run
+alone, within the 7 minutes and 20 seconds of the budget. Drawing the OTA, comparator and bias
+raised both, because ngspice simulates every extracted finger as a device: with the first
+drawing of the OTA a transfer sample took 24.5 s, and with its wider fingers it takes about
+18 s in the same configuration (design note "OTA fingers and simulation time"). The linearity
+bench adds the front-end statics at reltol 5e-5, about 100 to 140 CPU seconds a corner, and
+the agreement bench stops its block run after the three inputs that the fit needs.
 
-The benches of the model and the controller were timed in their `signoff sim` runs at tt. The
-linearity bench takes about 45 CPU seconds a corner (the front-end steps at reltol 2e-4,
-0.5 s for the OTA sweep, 11 to 17 s for the Verilator model), and the agreement bench about 5 CPU
-minutes a corner, almost all of it the transistor conversion (294 s of analysis at tt). The
-logic bench takes 2 s in Icarus, the flow bench about 2 CPU minutes, and the first_timing
-bench about 2 CPU minutes at each of ss_cold and ff_hot, because each routes the controller
-again. Together they add about 30 CPU minutes to `.ci/run`, faults included.
+In `.ci/run`, with every configuration and the tests side by side on 8 cores, the same
+analyses take longer: the CI run of commit 94e07f9 gave 7 to 9 CPU minutes a conversion and
+about 23 CPU seconds a transfer sample. That run was green in 1514 s of wall time and used
+137 CPU minutes (135.1 user and 1.9 system, as `times` printed it), over the 120 CPU minutes of
+the budget. The excess is written down in `signoff/pending` as ci_time. On a 2-core machine
+that would be about 70 minutes of wall time, an estimate from the CPU time that was not run
+there.
 
 ### What the conversion waveforms show
 
