@@ -159,13 +159,13 @@ the figure (see `Runs`_).
      - A
    * - Offset error, 30 mismatch samples
      - +/-2 LSB
-     - -0.87 LSB
+     - -0.96 LSB
      - ff_hot
      - schematic + drawn
      - A
    * - Gain error, 30 mismatch samples
      - +/-2 LSB
-     - +0.126 LSB
+     - +0.048 LSB
      - ff_hot
      - schematic + drawn
      - A
@@ -189,13 +189,13 @@ the figure (see `Runs`_).
      - C
    * - Static INL of the front end, nine inputs, end-point fit
      - 1 LSB
-     - 0.055 LSB
+     - 0.038 LSB
      - ff_hot
      - schematic + drawn
      - A
    * - Model against the static transfer, six inputs outside the fit
      - 0.1 LSB
-     - 0.022 LSB
+     - 0.026 LSB
      - ff_hot
      - model and schematic + drawn
      - A
@@ -207,13 +207,13 @@ the figure (see `Runs`_).
      - A
    * - Analog supply current, converting at 500 mV
      - 150 uA
-     - 46.3 uA
+     - 48.3 uA
      - tt
      - schematic + drawn
      - A
    * - Analog supply current in power-down, clock running
      - 1 uA
-     - 7.9 nA
+     - 8.6 nA
      - ff_hot
      - schematic + drawn
      - A
@@ -225,7 +225,7 @@ the figure (see `Runs`_).
      - A
    * - Sampled input error 100 ns into phase 1
      - 1 mV
-     - 0.079 mV
+     - 0.050 mV
      - ff_hot, 0 V
      - extracted, fixture schematic
      - B
@@ -285,7 +285,7 @@ the figure (see `Runs`_).
      - A
    * - first reaches ft_phases before phi1 rises
      - 0 ns min
-     - 6.61 ns
+     - 6.63 ns
      - ff_hot
      - schematic + drawn, routed controller
      - A
@@ -321,8 +321,8 @@ Offset and gain over mismatch
 
 The table gives the mean and the sample standard deviation of the offset and gain errors over
 the 30 mismatch samples of each corner (``benches/transfer_stats.py`` on the transfer runs of
-run A). The worst offset lies about 1.5 sigma from the mean of its corner, and a bound of
-4.5 sigma reaches about -2.1 LSB at ff_hot. Offset cancellation is not part of this macro.
+run A). The worst offset lies about 1.6 sigma from the mean of its corner, and a bound of
+4.5 sigma reaches about -2.2 LSB at ff_hot. Offset cancellation is not part of this macro.
 
 .. list-table::
    :header-rows: 1
@@ -333,20 +333,20 @@ run A). The worst offset lies about 1.5 sigma from the mean of its corner, and a
      - Gain mean
      - Gain sigma
    * - tt
-     - -0.298 LSB
-     - 0.378 LSB
-     - +0.033 LSB
-     - 0.025 LSB
+     - -0.323 LSB
+     - 0.382 LSB
+     - -0.004 LSB
+     - 0.019 LSB
    * - ss_cold
-     - -0.236 LSB
-     - 0.369 LSB
-     - +0.048 LSB
-     - 0.008 LSB
+     - -0.247 LSB
+     - 0.373 LSB
+     - +0.019 LSB
+     - 0.009 LSB
    * - ff_hot
-     - -0.292 LSB
-     - 0.392 LSB
-     - +0.032 LSB
-     - 0.038 LSB
+     - -0.305 LSB
+     - 0.423 LSB
+     - -0.012 LSB
+     - 0.025 LSB
 
 Reference and common-mode sources
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -466,7 +466,7 @@ Runs
 
 A
   ``signoff run signoff/fluxtally.toml`` inside ``bash .ci/run`` on a fresh clone of commit
-  94e07f9 (transistor benches with every leaf but ft_phases extracted, the controller's
+  0a4155c (transistor benches with every leaf but ft_phases extracted, the controller's
   bench and flow, and the model's benches).
 B
   ``signoff run`` of ``signoff/ft_frontend.toml``, ``ft_ota.toml``, ``ft_comparator.toml`` and

@@ -195,9 +195,10 @@ Q5. Figures named in the last column come from the runs listed in the README.
        OTA or its bias found in ``signoff sim`` runs moved the model's INL past 0.8 LSB (design
        note "Finding a fault that moves the model"), so the model-moving fault breaks
        bottom-plate sampling instead.
-     - Faults in CI: s1e_late moves the fitted injection against vin and gives INL 1.73 LSB at
-       tt and 2.07 LSB at ff_hot (row inl), in ``signoff sim`` runs of the linearity bench on a
-       patched copy at commit e2b0599.
+     - Faults in CI. s1e_late gave INL 1.73 LSB at tt and 2.07 LSB at ff_hot (row inl) at
+       commit e2b0599, but since ft_bootstrap turns off 1.3 to 4.7 ns after phi1 it is no
+       longer caught and stands in ``signoff/pending`` (design note "Planted fault s1e_late
+       after the bootstrap rails"). model_fit_no_injection fails row model_static_error.
    * - P4
      - medium
      - A histogram sine of 128 LSB misses code 255 when offset and gain sit at their limits.

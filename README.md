@@ -60,7 +60,7 @@ channel by the time drdy rises.
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` on a fresh clone of commit 94e07f9, which
+Every figure below comes from one `bash .ci/run` on a fresh clone of commit 0a4155c, which
 runs `signoff run` on each configuration in `signoff/`, except where a row names its own run.
 Every leaf but ft_phases is drawn in Magic (`layout/`) and simulated from its extracted netlist
 (capacitance only). ft_phases is the xschem netlist with its estimated wire loads, the
@@ -75,29 +75,29 @@ the corners and inputs the row names; tt is 1.8 V and 27 C, ss_cold 1.62 V and -
 |---|---|---|---|---|---|
 | conversion_typical: code minus ideal code, first conversion after wake-up | within +/-2 LSB | +1 LSB at 5 mV and 990 mV (codes 2 and 254), 0 at 500 mV | tt | schematic + drawn | met |
 | conversion_corners: the same at 500 mV | within +/-2 LSB | 0 LSB | all three corners | schematic + drawn | met |
-| supply_current: avdd current over one conversion | at most 150 uA | 46.3 uA | tt, 500 mV | schematic + drawn | met |
+| supply_current: avdd current over one conversion | at most 150 uA | 48.3 uA | tt, 500 mV | schematic + drawn | met |
 | wakeup: en to the first conversion that starts with the bias and OTA settled | at most 10 us | 5.40 us | ss_cold | schematic + drawn | met |
-| powerdown_current: avdd current in power-down, clock running | at most 1 uA | 7.9 nA | ff_hot | schematic + drawn | met |
-| settling (ft_frontend): sampled input error 100 ns into phase 1 | at most 1 mV | 0.079 mV | ff_hot, 0 V | extracted, fixture schematic | met |
-| offset_error: 30 mismatch samples a corner | within +/-2 LSB | -0.87 LSB | ff_hot, sample 9 | schematic + drawn | met |
-| gain_error: 30 mismatch samples a corner | within +/-2 LSB | +0.126 LSB | ff_hot, sample 10 | schematic + drawn | met |
+| powerdown_current: avdd current in power-down, clock running | at most 1 uA | 8.6 nA | ff_hot | schematic + drawn | met |
+| settling (ft_frontend): sampled input error 100 ns into phase 1 | at most 1 mV | 0.050 mV | ff_hot, 0 V | extracted, fixture schematic | met |
+| offset_error: 30 mismatch samples a corner | within +/-2 LSB | -0.96 LSB | ff_hot, sample 13 | schematic + drawn | met |
+| gain_error: 30 mismatch samples a corner | within +/-2 LSB | +0.048 LSB | ff_hot, sample 10 | schematic + drawn | met |
 | stability: OTA phase margin, hold, integrate and reset | at least 60 deg | 71.4 deg | ff_hot | schematic + drawn | met |
-| dnl: largest DNL of the 108816-sample histogram | at most 0.5 LSB | 0.008 LSB | ff_hot | model | met |
+| dnl: largest DNL of the 108816-sample histogram | at most 0.5 LSB | 0.007 LSB | ff_hot | model | met |
 | missing_codes: codes 1 to 254 without a hit | none | 0 | every corner | model | met |
-| inl: largest INL, end-point fit | at most 1 LSB | 0.035 LSB | ff_hot | model | met |
-| inl_stretch | at most 0.5 LSB | 0.035 LSB | ff_hot | model | met (stretch) |
+| inl: largest INL, end-point fit | at most 1 LSB | 0.014 LSB | ff_hot | model | met |
+| inl_stretch | at most 0.5 LSB | 0.014 LSB | ff_hot | model | met (stretch) |
 | model_agreement: model code minus transistor code at 500 mV | within +/-1 LSB | 0 LSB (128 against 128) | every corner | model and schematic + drawn | met |
 | logic_bench, logic_reset: failed checks and unknown outputs of the controller bench | 0 | 0 and 0 | Icarus | RTL with the model | met |
 | flow_routing, flow_setup, flow_hold: routed controller, 5% derate | 0, at least 0 ns | 0, 70.5 ns, 0.24 ns | ss_n40C_1v60, ff_100C_1v95 | routed controller | met |
-| inl_static (own row, design review W2): static INL of the front end at nine inputs, end-point fit | at most 1 LSB | 0.055 LSB | ff_hot | schematic + drawn | met |
-| model_static_error (own row, W2): model against the static transfer at six inputs outside the fit | at most 0.1 LSB | 0.022 LSB | ff_hot | model and schematic + drawn | met |
+| inl_static (own row, design review W2): static INL of the front end at nine inputs, end-point fit | at most 1 LSB | 0.038 LSB | ff_hot | schematic + drawn | met |
+| model_static_error (own row, W2): model against the static transfer at six inputs outside the fit | at most 0.1 LSB | 0.026 LSB | ff_hot | model and schematic + drawn | met |
 | refswitch_on_resistance (own row, O1) | at most 100 kOhm | 60.8 kOhm | ss_cold | extracted | met |
 | refswitch_leakage (own row, L4) | at most 0.4 nA | 0.056 nA | ff_hot | extracted | met |
-| phase_gap (own row) | at least 3 ns | 4.34 ns | ff_hot | schematic + drawn loads | met |
+| phase_gap (own row) | at least 3 ns | 4.48 ns | ff_hot | schematic + drawn loads | met |
 | phase_gap_cold (own row, from the crossings) | at least 3 ns | 3.35 ns | ff_hot at -40 C | schematic + drawn loads | met |
-| phase_width (own row) | at least 110 ns | 111.1 ns | ss_cold | schematic + drawn loads | met |
+| phase_width (own row) | at least 110 ns | 111.0 ns | ss_cold | schematic + drawn loads | met |
 | phase_decode (own row) | 0 errors | 0 | every corner | schematic + drawn loads | met |
-| first_timing (own row, R1): first at ft_phases before phi1 rises | at least 0 ns | 6.61 ns | ff_hot | schematic + drawn, routed controller | met |
+| first_timing (own row, R1): first at ft_phases before phi1 rises | at least 0 ns | 6.63 ns | ff_hot | schematic + drawn, routed controller | met |
 | bootstrap_stress (own row, O2 and W1) | at most 1.98 V | 1.804 V (MGD, vin = 0) | ff_hot | extracted | met |
 | bootstrap_stress_cold (own row, W1) | at most 1.98 V | 1.876 V (MHP, vin = 0) | ff_hot at -40 C | extracted | met |
 | ota_gain (ft_ota) | at least 66 dB | 72.8 dB | ss_cold | extracted, fixture schematic | met |
@@ -115,14 +115,18 @@ each corner and the source limits of vref and vcm.
 
 The drawn blocks pass KLayout's DRC deck and Magic's full rules with no error, and LVS matches
 all six (areas of 1858 um2 for ft_bootstrap, 573 for ft_refswitch, 1924 for ft_caparray, 9239
-for ft_ota, 2287 for ft_comparator and 1954 for ft_bias). The five planted faults are caught: ota_zero_lost (C1 of the OTA wired straight to
-its output, in its schematic and its layout script) fails the stability row, cs_top_on_sum (a
-Cs top plate strapped to the summing node in the layout script) fails LVS, s1e_late (the
-output-plate switch of Cs opening with the input switch, which loses bottom-plate sampling)
-fails row inl, model_fit_no_injection (the fit leaving the switches' injected charge out of the
-model) fails row model_static_error, and drdy_after_cut (power-down forgetting a pending
-completion) fails row logic_bench. The main configuration ends SIGNOFF OPEN, because what
-fails stands in `signoff/pending` with its reason. The configurations of the drawn blocks end
+for ft_ota, 2287 for ft_comparator and 1954 for ft_bias). Four of the five planted faults are
+caught: ota_zero_lost (C1 of the OTA wired straight to its output, in its schematic and its
+layout script) fails the stability row, cs_top_on_sum (a Cs top plate strapped to the summing
+node in the layout script) fails LVS, model_fit_no_injection (the fit leaving the switches'
+injected charge out of the model) fails row model_static_error, and drdy_after_cut (power-down
+forgetting a pending completion) fails row logic_bench. s1e_late (the output-plate switch of Cs
+opening with the input switch) is no longer caught: the bootstrapped switch now turns off
+1.3 to 4.7 ns after phi1, so bottom-plate sampling holds even with the slip (design note
+"Planted fault s1e_late after the bootstrap rails"). It stays in `signoff/pending` as a miss,
+and a circuit fault that moves the model is still to be found. Every row of
+`signoff/fluxtally.toml` is met, and the main configuration ends SIGNOFF OPEN because of that
+fault. The configurations of the drawn blocks end
 SIGNOFF PASS. The crossings of the specification's ranges are recorded in `doc/crossings.rst`
 for the blocks as they were then.
 
@@ -158,11 +162,11 @@ the agreement bench stops its block run after the three inputs that the fit need
 
 In `.ci/run`, with every configuration and the tests side by side on 8 cores, the same
 analyses take longer: the CI run of commit 94e07f9 gave 7 to 9 CPU minutes a conversion and
-about 23 CPU seconds a transfer sample. That run was green in 1514 s of wall time and used
-137 CPU minutes (135.1 user and 1.9 system, as `times` printed it), over the 120 CPU minutes of
-the budget. The excess is written down in `signoff/pending` as ci_time. On a 2-core machine
-that would be about 70 minutes of wall time, an estimate from the CPU time that was not run
-there.
+about 23 CPU seconds a transfer sample. The CI run of commit 0a4155c, with the redrawn
+ft_bootstrap, took 1410 s of wall time and 134 CPU minutes (132.1 user and 1.7 system, as
+`times` printed it), over the 120 CPU minutes of the budget. The excess is written down in
+`signoff/pending` as ci_time. On a 2-core machine that would be about 70 minutes of wall time,
+an estimate from the CPU time that was not run there.
 
 ### What the conversion waveforms show
 
