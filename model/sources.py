@@ -17,6 +17,10 @@ from concurrent.futures import ThreadPoolExecutor
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+from measure import MeasureError, read_figures, require  # noqa: E402
+
 MODEL = os.path.join(ROOT, "build", "model", "ft_histogram")
 HISTOGRAM = os.path.join(ROOT, "benches", "histogram.py")
 
@@ -43,8 +47,8 @@ def with_sources(text, sources):
     return "\n".join(lines) + "\n"
 
 
-def histogram(parameters, sources, folder):
-    """DNL, INL and missing codes of one model record with the given sources."""
+def convert(parameters, sources, folder):
+    """Run one model record with the given sources and return its codes file."""
     os.makedirs(folder, exist_ok=True)
     with open(parameters) as handle:
         text = with_sources(handle.read(), sources)
@@ -56,18 +60,26 @@ def histogram(parameters, sources, folder):
                             capture_output=True, text=True, timeout=600)
     if result.returncode != 0 or "conversions = " not in result.stdout:
         raise SourceError(f"model run failed: {result.stdout[-300:]} {result.stderr[-300:]}")
+    return codes
+
+
+def analyse(codes):
+    """DNL, INL and missing codes of a codes file."""
     result = subprocess.run([sys.executable, HISTOGRAM, codes], capture_output=True, text=True,
                             timeout=300)
     if result.returncode != 0:
         raise SourceError(f"histogram analysis failed: {result.stderr[-300:]}")
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        if value:
-            figures[name.strip()] = float(value)
-    if not {"dnl_lsb", "inl_lsb", "missing_codes"} <= figures.keys():
-        raise SourceError(f"histogram printed no figures: {result.stdout[-300:]}")
+    figures = read_figures(result.stdout)
+    try:
+        require(figures, "dnl_lsb", "inl_lsb", "missing_codes")
+    except MeasureError as error:
+        raise SourceError(f"histogram printed no figures: {error}") from error
     return figures
+
+
+def histogram(parameters, sources, folder):
+    """DNL, INL and missing codes of one model record with the given sources."""
+    return analyse(convert(parameters, sources, folder))
 
 
 def sweep(parameters, folder, record, cores):
@@ -99,9 +111,11 @@ def sweep(parameters, folder, record, cores):
 
 
 def run(parameters, log):
+    # time the model run alone, as the linearity bench does
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures = histogram(parameters, STATED, os.path.splitext(os.path.abspath(log))[0])
+    codes = convert(parameters, STATED, os.path.splitext(os.path.abspath(log))[0])
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures = analyse(codes)
     figures["model_cpu_s"] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     text = "".join(f"{name} = {value:.6g}\n" for name, value in figures.items())
     with open(log, "w") as handle:
