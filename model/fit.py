@@ -12,13 +12,15 @@ LSB = VREF / 256
 RUNS = ((0.125, 3, (0, 0, 0, 1)), (0.5, 9, (0, 1, 0, 1)), (0.875, 15, (1, 1, 1, 0)),
         (0.0, 21, (0, 0, 0, 1)), (0.25, 27, (0, 0, 1, 0)), (0.375, 33, (0, 1, 0, 0)),
         (0.625, 39, (1, 0, 1, 0)), (0.75, 45, (1, 0, 1, 1)), (1.0, 51, (1, 1, 1, 0)))
-LEVEL_CYCLES = range(3, 57)
+
+# Each run reads its levels in phase 1 of its six cycles.
+LEVEL_CYCLES = range(RUNS[0][1], RUNS[-1][1] + 6)
 
 # The model is fitted on the first three runs and checked against the other six. A fit alone
 # needs the levels up to the end of the third run.
 FIT_RUNS = RUNS[:3]
 CHECK_RUNS = RUNS[3:]
-FIT_CYCLES = range(3, 21)
+FIT_CYCLES = range(FIT_RUNS[0][1], FIT_RUNS[-1][1] + 6)
 
 # Sources of vref and vcm: ideal unless a bench states them, and the sampling capacitor that
 # draws their charge (2 units of 47 fF).
@@ -180,8 +182,9 @@ def static_level(steps):
 def statics(curve, levels, values):
     """Static transfer of the transistor runs against the model's, at every run's input.
 
-    Returns rows of (vin, transistor level, model level) in volts, in rising vin. The model steps start from
-    the transistor level before each transfer, so that only one transfer's error is compared.
+    Returns rows of (vin, transistor level, model level) in volts, in rising vin. The model
+    steps start from the transistor level before each transfer, so that only one transfer's
+    error is compared.
     """
     def injection(vin):
         x = vin - 0.5
