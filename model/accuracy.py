@@ -22,6 +22,8 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 from measure import MeasureError, code_from_bits, read_figures, require  # noqa: E402
 from record import commit  # noqa: E402
 
+import bench  # noqa: E402
+
 CONFIG = "signoff/fluxtally.toml"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 STATICS_RELTOL = 5e-5
@@ -29,7 +31,6 @@ CONVERSION_RELTOL = 1e-4
 BENCH_INPUTS = (0.005, 0.5, 0.99)
 TRANSITION_CODES = (20, 90, 160, 230)
 LSB = 1.0 / 256
-MODEL = os.path.join(ROOT, "build", "model", "ft_histogram")
 
 
 class AccuracyError(RuntimeError):
@@ -89,14 +90,11 @@ def conversion_codes(out):
 
 
 def model_code(parameters, vin, folder):
-    codes = os.path.join(folder, "model_code.txt")
-    result = subprocess.run([MODEL, f"+parameters={parameters}", f"+codes={codes}", "+samples=1",
-                             "+amplitude=0", f"+middle={vin!r}"], capture_output=True, text=True,
-                            timeout=60)
-    if result.returncode != 0:
-        raise AccuracyError(f"model run failed: {result.stdout[-300:]} {result.stderr[-300:]}")
-    with open(codes) as handle:
-        return int(handle.read().split()[0])
+    codes = bench.run_model(parameters, os.path.join(folder, "model_code.txt"), "+samples=1",
+                            "+amplitude=0", f"+middle={vin!r}")
+    if len(codes) != 1:
+        raise AccuracyError(f"model gave {len(codes)} codes for one conversion at {vin} V")
+    return codes[0]
 
 
 def transition(code_at, code, low, high, steps=30):
@@ -215,7 +213,7 @@ def main(argv):
 
         transitions = [(vin, expected[vin], nearest(loose, vin)) for vin in inputs]
         bench_inputs = [(vin, nearest(loose, vin), nearest(tight_codes, vin)) for vin in BENCH_INPUTS]
-    except (AccuracyError, MeasureError, OSError, ValueError) as error:
+    except (AccuracyError, bench.BenchError, MeasureError, OSError, ValueError) as error:
         failures.append(str(error))
     write_record(record, (statics, transitions, bench_inputs, failures))
     print(f"accuracy: wrote {record}")
