@@ -122,7 +122,7 @@ simcost: all
 	  > build/simcost.ft_frontend.log 2>&1 || { tail -5 build/simcost.ft_frontend.log; exit 1; }
 	$(PYTHON) benches/simcost.py build/simcost
 
-# each block's shortest bench at the crossings of the ranges, run once and recorded in
+# short benches at the crossings of the ranges (no OTA range or bias bench), run once and recorded in
 # doc/crossings.rst (not a CI gate)
 crossings: all
 	signoff run crossings/crossings.toml -j 8

@@ -2,8 +2,10 @@ Crossings
 =========
 
 The locked corners pair slow devices with cold and a low supply, and fast devices with hot and
-a high supply. The crossings below take each block's shortest bench to the other ends that the
-specification's ranges allow. They run once, outside CI, as ``make crossings``, which is
+a high supply. The crossings below take the stability, refswitch, bootstrap, comparator,
+phases, sampling, transfer, wakeup and powerdown benches to the other ends that the
+specification's ranges allow. The OTA's gain and output-range bench and the bias bench of
+ft_bias do not run there. The crossings run once, outside CI, as ``make crossings``, which is
 ``signoff run crossings/crossings.toml``. Every figure on this page comes from that run at
 commit 1feff15, on the schematics of ft_bias, ft_ota, ft_comparator and ft_phases with the
 drawn ft_bootstrap, ft_refswitch and ft_caparray extracted. The transfer bench runs without
@@ -86,7 +88,7 @@ Results
      - at most 1.98 V
      - 2.044 V
      - ff_cold_1v98, also 2.042 V at ff_hot_highrc
-     - missed, as at ff_hot; pending as fluxtally:spec:bootstrap_stress
+     - missed in that run (see below)
    * - comparator_decision (comparator)
      - 0 wrong decisions at 1 mV
      - 0
@@ -145,12 +147,19 @@ Misses and what was done
   stage of ft_phases was lengthened, and the case is kept in CI as the row phase_gap_cold of
   ``signoff/fluxtally.toml``, at ff_hot with temp = -40 (design note "Phase gap at the fast,
   cold, high-supply crossing").
-- The bootstrap stress exceeds the highest supply at ff_cold_1v98 and ff_hot_highrc as it
-  does at ff_hot. The row is pending with its figures (design note "Bootstrap terminal stress
-  at the turn-off edge").
+- The bootstrap stress exceeded the highest supply at ff_cold_1v98 and ff_hot_highrc, as it
+  did at ff_hot, before ft_bootstrap drove its gates from local rails. The fast, cold,
+  high-supply case is now the row bootstrap_stress_cold of ``signoff/fluxtally.toml``, met in
+  CI. ff_hot_highrc has not been run again (design note "Bootstrap terminal stress at the
+  turn-off edge").
 - In the run at commit 1feff15 every comparator decision at 1 mV was wrong at ff_hot_highrc, as
   at tt and ff_hot. The cause was the simulator's default tolerance, about 0.9 mV at the
   inputs. With the bench at reltol = 1e-5 every decision is right at every crossing (design
   note "Comparator decisions at 1 mV").
+- At 1.62 V and 125 C the OTA's output range with 60 dB of gain ends below 1.30 V with fast and
+  with slow devices (failing), while the integrator swing of conversions from 5 to 990 mV stays
+  inside it. This case comes from a transistor-level run outside the project's testbenches,
+  not from ``make crossings``, which has no OTA range bench. The row ota_output_high holds
+  ss_cold alone, and the case is listed in ``signoff/pending``.
 - With avdd at 1.98 V and dvdd at 1.62 V in power-down (design review L5) the avdd current is
   6.22 nA, the same as with both supplies at 1.98 V, so no receiving gate is left half on.

@@ -107,9 +107,12 @@ Operating conditions
    * - Temperature
      - -40 to 125 C
    * - vref
-     - 1.0 V, source resistance at most 50 kOhm with at least 10 pF of decoupling
+     - 1.0 V, source resistance at most 50 kOhm with at least 10 pF of decoupling. The
+       linearity figures hold with a stiff source. At this limit, with vcm at its own, the INL
+       exceeds 1 LSB at ss_cold (failing, see `Reference and common-mode sources`_).
    * - vcm
-     - 0.9 V, source resistance at most 100 kOhm with at least 10 pF of decoupling
+     - 0.9 V, source resistance at most 100 kOhm with at least 10 pF of decoupling. The
+       linearity figures hold with a stiff source.
    * - ibias
      - 5 uA, from a PMOS mirror on avdd
    * - clk
@@ -244,7 +247,7 @@ the figure (see `Runs`_).
    * - OTA output range (gain at least 60 dB)
      - 0.45 to 1.30 V
      - 0.309 to 1.319 V
-     - ss_cold
+     - ss_cold, failing at 1.62 V and 125 C (below)
      - extracted, fixture schematic
      - B
    * - Comparator: wrong decisions at 1 mV, decision time
@@ -302,6 +305,12 @@ the figure (see `Runs`_).
      - extracted
      - A
 
+At 1.62 V and 125 C the OTA's output range with 60 dB of gain ends below 1.30 V with fast and
+with slow devices (failing), while the integrator swing of conversions from 5 to 990 mV stays
+inside it. This case comes from a transistor-level run outside the project's testbenches. The
+row is held at ss_cold alone, and the crossing runs have no OTA range bench ("Crossings",
+section "Misses and what was done").
+
 The noise is an estimate from .noise, because ngspice has no periodic noise analysis. It adds
 the integrated output noise of the OTA in unity feedback to kT/C of Cs (100 fF, sampled twice a
 cycle) and divides the noise of one cycle by 16, the square root of the 256 cycles over which a
@@ -357,9 +366,16 @@ resistance and the decoupling of vref and vcm as parameters. ``make sources`` ru
 histogram at tt with one source at a time made real and records the result in
 ``doc/sources.rst``. The INL grows by about 0.014 LSB per kOhm on vref and hardly depends on
 the decoupling from 10 pF to 1 nF, and vcm, whose charge averages out over a conversion, moves
-nothing up to 100 kOhm. The limits under `Operating conditions`_ keep the INL within its
-1 LSB: with both sources at their limits the model gives 0.75 to 0.78 LSB at the three corners
-(``make histogram``, second table below).
+nothing up to 100 kOhm. With both sources at their limits the model gives 0.75 to 0.78 LSB of
+INL at the three corners (``make histogram``, second table below).
+
+The linearity figures hold with a stiff reference. With vref at 50 kOhm and vcm at 100 kOhm,
+each with 10 pF, the INL on transistors exceeds 1 LSB at ss_cold (failing). Each cycle also
+draws from vref the charge of the input plate's parasitic capacitance (the junctions of the
+reference, ground and input switches, and wiring), which the model leaves out, so the model's
+figures understate the droop. The failing case comes from a transistor-level run of the whole
+macro outside the project's testbenches, none of which drives vref or vcm through more than
+1 kOhm, so no figure of this datasheet measures the source limits on transistors.
 
 Linearity
 ~~~~~~~~~
@@ -445,9 +461,9 @@ corner's fitted parameters with ``+parameters=FILE``.
 
 Supply avdd and dvdd from the same rail voltage. Feed ibias from a PMOS mirror on avdd, as the
 testbenches do (``benches/stimulus.spice``); in power-down the macro opens it. Drive vref and
-vcm within the source limits under `Operating conditions`_, because each cycle draws the
-charge of Cs from vref. Drive clk with a 50% duty cycle: each phase must be at least 110 ns
-wide.
+vcm from stiff sources, because each cycle draws from vref the charge of Cs and of the input
+plate's parasitic capacitance (see `Reference and common-mode sources`_). Drive clk with a 50%
+duty cycle: each phase must be at least 110 ns wide.
 
 Simulator accuracy
 ------------------

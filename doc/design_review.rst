@@ -5,8 +5,9 @@ The plan was reviewed before design work by reading and arithmetic only. Each fi
 has the failing case, its severity, the fix taken or the reason for none, and the run or test
 that covers it. A later review of the plan added cases R1 to R4, a review of the landed first
 cut added V1 to V4, a review of the layout, model and CI plan added P1 to P5, a review of the
-signed-off converter added W1 to W12, and a review of the plan for the drawn core added Q1 to
-Q5. Figures named in the last column come from the runs listed in the README.
+signed-off converter added W1 to W12, a review of the plan for the drawn core added Q1 to
+Q5, and a transistor-level check of the documents added S1. Figures named in the last column
+come from the runs listed in the README.
 
 .. list-table::
    :header-rows: 1
@@ -340,3 +341,9 @@ Q5. Figures named in the last column come from the runs listed in the README.
      - The statics and the fit come from one run at reltol 5e-5, recorded against 2.5e-5 in
        ``doc/accuracy.rst``. The reference's source R and C are model parameters.
      - ``doc/accuracy.rst``; ``doc/histogram.rst``.
+   * - S1
+     - medium
+     - The vref and vcm limits, set on the model, which omits the input plate's parasitic
+       charge, give more than 1 LSB of INL on transistors at ss_cold.
+     - Linearity stated for a stiff reference, the limits as failing.
+     - Datasheet.

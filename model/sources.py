@@ -6,7 +6,9 @@ Usage:
 
 PARAMETERS is a model parameter file fitted by the linearity bench, with ideal sources. The
 datasheet's limits are STATED below: the largest source resistance with its decoupling for
-which the sweep keeps the model's INL within 1 LSB at every corner, with margin.
+which the sweep keeps the model's INL within 1 LSB at every corner, with margin. The model
+draws only the charge of Cs from vref, so transistors exceed 1 LSB at ss_cold with these
+sources (datasheet, "Reference and common-mode sources").
 """
 
 import os

@@ -111,7 +111,9 @@ corner's block runs. `make histogram` records the same histogram with ideal and 
 largest allowed vref and vcm sources in `doc/histogram.rst`, and `make accuracy` records how
 much of the statics and of the codes near transitions is the simulator's in
 `doc/accuracy.rst`. The datasheet gives the mean and sigma of the offset and gain errors at
-each corner and the source limits of vref and vcm.
+each corner and the source limits of vref and vcm. With vref and vcm at those limits the INL
+on transistors exceeds 1 LSB at ss_cold (failing, datasheet section "Reference and common-mode
+sources"), so the linearity figures hold with a stiff reference.
 
 The drawn blocks pass KLayout's DRC deck and Magic's full rules with no error, and LVS matches
 all six (areas of 1858 um2 for ft_bootstrap, 573 for ft_refswitch, 1924 for ft_caparray, 9239
