@@ -63,7 +63,7 @@ plots: all
 	signoff sim signoff/fluxtally.toml conversion --corner tt --at vin=0.5 --out build/plots/conversion
 	signoff sim signoff/fluxtally.toml wakeup --corner ss_cold --out build/plots/wakeup
 	@mkdir -p doc/plots
-	$(PYTHON) benches/waveforms.py build/plots/conversion/spec/conversion/tt_vin_0.5/conversion.raw --plot doc/plots/conversion_tt.png
+	$(PYTHON) benches/waveforms.py build/plots/conversion/spec/conversion/tt_vin_0.5/conversion/conversion.raw --plot doc/plots/conversion_tt.png
 	$(PYTHON) benches/wakeup_plot.py build/plots/wakeup/spec/wakeup/ss_cold/run.log doc/plots/wakeup_ss_cold.png
 
 # The model's histogram test at every corner, with ideal vref and vcm sources and with the

@@ -62,9 +62,8 @@ def transfer(figures):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("conversion", "wakeup", "transfer"):
-        print("usage: post.py conversion|wakeup|transfer (reads $SIGNOFF_DIR/run.log"
-              " and, for conversion, conversion.raw)", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("wakeup", "transfer"):
+        print("usage: post.py wakeup|transfer (reads $SIGNOFF_DIR/run.log)", file=sys.stderr)
         return 2
     directory = os.environ.get("SIGNOFF_DIR", ".")
     log = os.path.join(directory, "run.log")
@@ -72,9 +71,7 @@ def main(argv):
         with open(log, encoding="utf-8", errors="replace") as handle:
             text = handle.read()
         figures = read_figures(text)
-        if argv[1] == "conversion":
-            result = conversion(figures, directory)
-        elif argv[1] == "wakeup":
+        if argv[1] == "wakeup":
             result = wakeup(figures, text)
         else:
             result = transfer(figures)

@@ -28,8 +28,20 @@ def analysis_seconds(text):
     return sum(seconds)
 
 
+def run_logs(folder):
+    """A deck run's run.log, or the ngspice logs NAME/NAME.log that a command run leaves."""
+    log = os.path.join(folder, "run.log")
+    if os.path.isfile(log):
+        return [log]
+    logs = sorted(os.path.join(folder, name, f"{name}.log") for name in os.listdir(folder)
+                  if os.path.isfile(os.path.join(folder, name, f"{name}.log")))
+    if not logs:
+        raise MeasureError(f"{folder} holds no run.log and no simulation logs")
+    return logs
+
+
 def collect(top):
-    """{(configuration, bench): [(run, seconds), ...]} for every run.log below top/CONFIG/spec."""
+    """{(configuration, bench): [(run, seconds), ...]} for every run below top/CONFIG/spec."""
     table = {}
     for config in sorted(os.listdir(top)):
         spec = os.path.join(top, config, "spec")
@@ -39,14 +51,13 @@ def collect(top):
         benches = [name for name in sorted(os.listdir(spec)) if os.path.isdir(os.path.join(spec, name))]
         for bench in benches:
             for run in sorted(os.listdir(os.path.join(spec, bench))):
-                log = os.path.join(spec, bench, run, "run.log")
-                if not os.path.isfile(log):
-                    raise MeasureError(f"{log} is missing")
-                with open(log, encoding="utf-8", errors="replace") as handle:
-                    try:
-                        seconds = analysis_seconds(handle.read())
-                    except MeasureError as error:
-                        raise MeasureError(f"{log}: {error}") from error
+                seconds = 0.0
+                for log in run_logs(os.path.join(spec, bench, run)):
+                    with open(log, encoding="utf-8", errors="replace") as handle:
+                        try:
+                            seconds += analysis_seconds(handle.read())
+                        except MeasureError as error:
+                            raise MeasureError(f"{log}: {error}") from error
                 table.setdefault((config, bench), []).append((run, seconds))
     if not table:
         raise MeasureError(f"no bench runs below {top}")
@@ -55,7 +66,7 @@ def collect(top):
 
 def main(argv):
     if len(argv) != 2:
-        print("usage: simcost.py FOLDER (holds CONFIG/spec/BENCH/RUN/run.log)", file=sys.stderr)
+        print("usage: simcost.py FOLDER (holds CONFIG/spec/BENCH/RUN)", file=sys.stderr)
         return 2
     try:
         table = collect(argv[1])

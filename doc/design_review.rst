@@ -183,8 +183,9 @@ come from the runs listed in the README.
      - At 10 CPU minutes a conversion and 30 s a transfer sample, CI comes to about 159 CPU
        minutes, and the locked row order leaves long runs at the tail.
      - The cost reductions of V4. The configurations and the tests run side by side in
-       ``.ci/run`` once the build is done. The agreement bench reuses the conversion deck, which
-       starts in power-down and stops 1 us after the first drdy (5 CPU minutes at tt).
+       ``.ci/run`` once the build is done. Row model_agreement reads the model's code from the
+       conversion bench's own run, whose deck starts in power-down and stops 1 us after the
+       first drdy (5 CPU minutes at tt).
      - ``make simcost``, and the wall and CPU time that ``.ci/run`` prints. With every row built
        the benches add up to about 90 CPU minutes, an estimate from the cost of each bench.
    * - P3

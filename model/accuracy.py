@@ -78,7 +78,7 @@ def statics_figures(out, bench, corner):
 def conversion_codes(out):
     """(vin, code) of every conversion run below out, in rising vin."""
     codes = []
-    for log in glob.glob(os.path.join(out, "spec", "conversion", "*", "run.log")):
+    for log in glob.glob(os.path.join(out, "spec", "conversion", "*", "command.log")):
         with open(log) as handle:
             figures = read_figures(handle.read())
         supply, vin = require(figures, "dvdd_v", "vin_v")

@@ -1,4 +1,4 @@
-"""Linearity and agreement benches of the real-number model."""
+"""Linearity and whole-conversion benches with the real-number model."""
 
 import os
 import re
@@ -13,7 +13,8 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import fit  # noqa: E402
-from measure import MeasureError, code_from_bits, read_figures, require  # noqa: E402
+import post  # noqa: E402
+from measure import MeasureError, read_figures, require  # noqa: E402
 
 MODEL = os.path.join(ROOT, "build", "model", "ft_histogram")
 COSIM = os.path.join(ROOT, "build", "cosim", "ft_controller")
@@ -160,36 +161,55 @@ def linearity(directory, header, netlist):
     print(result.stdout, end="")
 
 
-def agreement(directory, header, netlist):
+def input_voltage():
+    """The conversion's input, from signoff's parameter for this run."""
+    text = os.environ.get("SIGNOFF_VIN")
+    if text is None:
+        raise BenchError("SIGNOFF_VIN unset: the conversion bench runs at a given vin")
+    return float(text)
+
+
+def code_difference(model_codes, transistor_code):
+    """Model code minus transistor code for one conversion."""
+    if len(model_codes) != 1:
+        raise BenchError(f"model gave {len(model_codes)} codes for one conversion")
+    return model_codes[0] - transistor_code
+
+
+def conversion(directory, header, netlist):
+    """One whole-circuit conversion at this run's vin, and the model's code for the same input."""
+    vin = input_voltage()
+    log = simulate("conversion", os.path.join(ROOT, "benches", "conversion.sp"), directory,
+                   header, netlist, [(r"^(\.param\b.*\bvin=)\S+", rf"\g<1>{vin!r}")])
+    figures = read_figures(log)
+    (measured,) = require(figures, "vin_v")
+    if abs(measured - vin) > 1e-6:
+        raise BenchError(f"transistor conversion ran at {measured} V, not {vin} V")
+    result = post.conversion(figures, os.path.join(directory, "conversion"))
+    for name, value in {**figures, **result}.items():
+        print(f"{name} = {value}")
+
+    # model at this corner's fit, same input
     parameter_path = parameters(directory, header, netlist, statics=False)
     codes = run_model(parameter_path, os.path.join(directory, "codes.txt"),
-                      "+samples=1", "+amplitude=0", "+middle=0.5")
-    if len(codes) != 1:
-        raise BenchError(f"model gave {len(codes)} codes for one conversion")
-
-    log = simulate("conversion", os.path.join(ROOT, "benches", "conversion.sp"),
-                   directory, header, netlist)
-    figures = read_figures(log)
-    supply, vin = require(figures, "dvdd_v", "vin_v")
-    if abs(vin - 0.5) > 1e-9:
-        raise BenchError(f"transistor conversion ran at {vin} V")
-    transistor = code_from_bits(require(figures, *[f"bit{index}_v" for index in range(8)]), supply)
+                      "+samples=1", "+amplitude=0", f"+middle={vin!r}")
+    difference = code_difference(codes, result["code"])
     print(f"model_code = {codes[0]}")
-    print(f"transistor_code = {transistor}")
-    print(f"code_difference_lsb = {codes[0] - transistor}")
+    print(f"transistor_code = {result['code']}")
+    print(f"code_difference_lsb = {difference}")
 
 
 def main(argv):
     statics = len(argv) == 3 and argv[1] == "statics"
-    if not statics and (len(argv) != 2 or argv[1] not in ("linearity", "agreement")):
-        print("usage: bench.py linearity|agreement|statics RELTOL (run by signoff)", file=sys.stderr)
+    if not statics and (len(argv) != 2 or argv[1] not in ("linearity", "conversion")):
+        print("usage: bench.py linearity|conversion|statics RELTOL (run by signoff)", file=sys.stderr)
         return 2
     try:
         directory, header, netlist = environment()
         if statics:
             parameters(directory, header, netlist, float(argv[2]))
         else:
-            (linearity if argv[1] == "linearity" else agreement)(directory, header, netlist)
+            (linearity if argv[1] == "linearity" else conversion)(directory, header, netlist)
     except (BenchError, fit.FitError, MeasureError, OSError, ValueError,
             subprocess.TimeoutExpired) as error:
         print(f"model: {error}", file=sys.stderr)

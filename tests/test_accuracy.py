@@ -66,7 +66,7 @@ def test_conversion_codes_read_bits(tmp_path):
         lines = [f"dvdd_v = 1.8", f"vin_v = {vin}"]
         lines += [f"bit{bit}_v = {1.8 if level != '0' else 0}"
                   for bit, level in enumerate(reversed(levels.split()))]
-        (folder / "run.log").write_text("\n".join(lines) + "\n")
+        (folder / "command.log").write_text("\n".join(lines) + "\n")
     codes = accuracy.conversion_codes(str(tmp_path))
     assert [vin for vin, _ in codes] == [0.1, 0.3]
     assert codes[0][1] == 128

@@ -10,6 +10,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import measure  # noqa: E402
+import post  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from test_waveforms import conversion_record, write_record  # noqa: E402
 
@@ -118,31 +119,39 @@ def run_post(tmp_path, kind, text):
                           env=env, capture_output=True, text=True)
 
 
-def test_post_conversion_known_code(tmp_path):
+def test_conversion_known_code(tmp_path):
     write_record(tmp_path / "conversion.raw", conversion_record())
     bits = "".join(f"bit{index}_v = {value}\n" for index, value in enumerate(bits_of(130)))
-    result = run_post(tmp_path, "conversion", "dvdd_v = 1.8\nvin_v = 0.5\nvref_v = 1.0\n" + bits)
-    assert result.returncode == 0, result.stderr
-    assert "code = 130" in result.stdout
-    assert "code_error_lsb = 2" in result.stdout
-    assert measure.read_figures(result.stdout)["phase_gap_ns"] == pytest.approx(8.0, abs=0.2)
+    figures = measure.read_figures("dvdd_v = 1.8\nvin_v = 0.5\nvref_v = 1.0\n" + bits)
+    result = post.conversion(figures, str(tmp_path))
+    assert result["code"] == 130
+    assert result["code_error_lsb"] == 2
+    assert result["phase_gap_ns"] == pytest.approx(8.0, abs=0.2)
 
 
-def test_post_conversion_fails_without_waveforms(tmp_path):
+def test_conversion_fails_without_waveforms(tmp_path):
     bits = "".join(f"bit{index}_v = {value}\n" for index, value in enumerate(bits_of(130)))
-    result = run_post(tmp_path, "conversion", "dvdd_v = 1.8\nvin_v = 0.5\nvref_v = 1.0\n" + bits)
-    assert result.returncode != 0
+    figures = measure.read_figures("dvdd_v = 1.8\nvin_v = 0.5\nvref_v = 1.0\n" + bits)
+    with pytest.raises(OSError):
+        post.conversion(figures, str(tmp_path))
 
 
-def test_post_fails_on_missing_or_garbled_log(tmp_path):
-    assert run_post(tmp_path, "conversion", "dvdd_v = 1.8\nvin_v = 0.5\n").returncode != 0
+def test_conversion_fails_on_missing_or_garbled_figures(tmp_path):
+    write_record(tmp_path / "conversion.raw", conversion_record())
+    with pytest.raises(MeasureError):
+        post.conversion(measure.read_figures("dvdd_v = 1.8\nvin_v = 0.5\n"), str(tmp_path))
     bits = "".join(f"bit{index}_v = 0.9\n" for index in range(8))
-    garbled = run_post(tmp_path, "conversion", "dvdd_v = 1.8\nvin_v = 0.5\nvref_v = 1.0\n" + bits)
-    assert garbled.returncode != 0
+    garbled = measure.read_figures("dvdd_v = 1.8\nvin_v = 0.5\nvref_v = 1.0\n" + bits)
+    with pytest.raises(MeasureError):
+        post.conversion(garbled, str(tmp_path))
+
+
+def test_post_fails_on_missing_log_or_unknown_kind(tmp_path):
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path / "absent"))
     absent = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post.py"), "transfer"],
                             env=env, capture_output=True, text=True)
     assert absent.returncode != 0
+    assert run_post(tmp_path, "conversion", "dvdd_v = 1.8\n").returncode == 2
 
 
 def test_post_wakeup(tmp_path):

@@ -70,3 +70,42 @@ def test_failed_simulation_fails(tmp_path):
     netlist.write_text("* cells\n")
     with pytest.raises(bench.BenchError, match="ngspice failed"):
         bench.simulate("broken", str(deck), str(tmp_path), str(header), str(netlist))
+
+
+def test_code_difference_is_model_minus_transistor():
+    assert bench.code_difference([130], 128) == 2
+    assert bench.code_difference([128], 130) == -2
+    with pytest.raises(bench.BenchError):
+        bench.code_difference([], 128)
+    with pytest.raises(bench.BenchError):
+        bench.code_difference([128, 129], 128)
+
+
+def test_conversion_input_must_be_given(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VIN", raising=False)
+    with pytest.raises(bench.BenchError, match="SIGNOFF_VIN"):
+        bench.input_voltage()
+    monkeypatch.setenv("SIGNOFF_VIN", "half")
+    with pytest.raises(ValueError):
+        bench.input_voltage()
+
+
+def test_conversion_deck_takes_the_run_input(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VIN", "0.005")
+    monkeypatch.setattr(bench, "COSIM", str(tmp_path / "no_controller_image"))
+    seen = {}
+
+    def fake_simulate(name, source, directory, header, netlist, changes=()):
+        body = bench.deck_body(source, str(tmp_path))
+        for pattern, replacement in changes:
+            body, count = bench.re.subn(pattern, replacement, body, flags=bench.re.M)
+            assert count == 1
+        seen["body"] = body
+        # the deck ran at another input than asked
+        return "dvdd_v = 1.8\nvin_v = 0.5\n"
+
+    monkeypatch.setattr(bench, "simulate", fake_simulate)
+    with pytest.raises(bench.BenchError, match="not 0.005"):
+        bench.conversion(str(tmp_path), "header.spice", "cells.spice")
+    params = [line for line in seen["body"].splitlines() if line.startswith(".param")]
+    assert any("vin=0.005" in line.split() for line in params)

@@ -47,6 +47,23 @@ def test_collects_every_run(tmp_path):
     assert table[("fluxtally", "transfer")] == [("tt", 20)]
 
 
+def test_adds_the_simulations_of_a_command_run(tmp_path):
+    run = tmp_path / "fluxtally" / "spec" / "conversion" / "tt_vin_0.5"
+    for name, seconds in (("conversion", 400), ("ota_curve", 2), ("frontend_steps", 50)):
+        (run / name).mkdir(parents=True)
+        (run / name / f"{name}.log").write_text(f"Total analysis time (seconds) = {seconds}\n")
+    (run / "command.log").write_text("code = 128\n")
+    assert collect(tmp_path)[("fluxtally", "conversion")] == [("tt_vin_0.5", 452)]
+
+
+def test_a_command_run_with_a_log_without_time_fails(tmp_path):
+    run = tmp_path / "fluxtally" / "spec" / "conversion" / "tt_vin_0.5"
+    (run / "conversion").mkdir(parents=True)
+    (run / "conversion" / "conversion.log").write_text("Error: no such device\n")
+    with pytest.raises(MeasureError):
+        collect(tmp_path)
+
+
 def test_a_run_without_log_fails(tmp_path):
     (tmp_path / "fluxtally" / "spec" / "sampling" / "tt").mkdir(parents=True)
     with pytest.raises(MeasureError):

@@ -86,7 +86,7 @@ the corners and inputs the row names; tt is 1.8 V and 27 C, ss_cold 1.62 V and -
 | missing_codes: codes 1 to 254 without a hit | none | 0 | every corner | model | met |
 | inl: largest INL, end-point fit | at most 1 LSB | 0.014 LSB | ff_hot | model | met |
 | inl_stretch | at most 0.5 LSB | 0.014 LSB | ff_hot | model | met (stretch) |
-| model_agreement: model code minus transistor code at 500 mV | within +/-1 LSB | 0 LSB (128 against 128) | every corner | model and schematic + drawn | met |
+| model_agreement: model code minus transistor code at 500 mV, from the conversion_corners run | within +/-1 LSB | 0 LSB (128 against 128) | every corner | model and schematic + drawn | met |
 | logic_bench, logic_reset: failed checks and unknown outputs of the controller bench | 0 | 0 and 0 | Icarus | RTL with the model | met |
 | flow_routing, flow_setup, flow_hold: routed controller, 5% derate | 0, at least 0 ns | 0, 70.5 ns, 0.24 ns | ss_n40C_1v60, ff_100C_1v95 | routed controller | met |
 | inl_static (own row, design review W2): static INL of the front end at nine inputs, end-point fit | at most 1 LSB | 0.038 LSB | ff_hot | schematic + drawn | met |
@@ -159,8 +159,10 @@ alone, within the 7 minutes and 20 seconds of the budget. Drawing the OTA, compa
 raised both, because ngspice simulates every extracted finger as a device: with the first
 drawing of the OTA a transfer sample took 24.5 s, and with its wider fingers it takes about
 18 s in the same configuration (design note "OTA fingers and simulation time"). The linearity
-bench adds the front-end statics at reltol 5e-5, about 100 to 140 CPU seconds a corner, and
-the agreement bench stops its block run after the three inputs that the fit needs.
+bench adds the front-end statics at reltol 5e-5, about 100 to 140 CPU seconds a corner. The
+conversion bench also gives the model's code for its own input, fitted to a block run that
+stops after the three inputs that the fit needs, so row model_agreement needs no conversion of
+its own.
 
 In `.ci/run`, with every configuration and the tests side by side on 8 cores, the same
 analyses take longer: the CI run of commit 94e07f9 gave 7 to 9 CPU minutes a conversion and
@@ -247,7 +249,7 @@ and `make layout-plots` draws them. `make simcost`, `make crossings`, `make hist
 | `layout/` | Magic Tcl scripts of ft_bootstrap, ft_refswitch, ft_caparray, ft_ota, ft_comparator and ft_bias, their drawing helpers, and the PNG drawer |
 | `spice/` | `ft_core` and `fluxtally`, hand-written SPICE |
 | `rtl/` | `ft_controller` and its d_cosim wrapper |
-| `model/` | the real-number model `ft_model`, its code-record testbench, its block decks, the parameter fit and statics, the linearity and agreement benches, and the histogram, source and accuracy records |
+| `model/` | the real-number model `ft_model`, its code-record testbench, its block decks, the parameter fit and statics, the linearity and conversion benches, and the histogram, source and accuracy records |
 | `flow/` | the controller's OpenROAD flow configuration, constraints and script |
 | `benches/` | ngspice testbenches, the front-end fixture, the controller's logic testbench and its runner, the first_timing bench, the histogram analysis, and the measurement code their post scripts use |
 | `tests/` | pytest tests of the measurement, fit, histogram, flow and runner code and of the model, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
