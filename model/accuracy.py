@@ -89,14 +89,6 @@ def conversion_codes(out):
     return sorted(codes)
 
 
-def model_code(parameters, vin, folder):
-    codes = bench.run_model(parameters, os.path.join(folder, "model_code.txt"), "+samples=1",
-                            "+amplitude=0", f"+middle={vin!r}")
-    if len(codes) != 1:
-        raise AccuracyError(f"model gave {len(codes)} codes for one conversion at {vin} V")
-    return codes[0]
-
-
 def transition(code_at, code, low, high, steps=30):
     """Input at which code_at first gives code, by bisection between low and high."""
     if not code_at(low) < code <= code_at(high):
@@ -189,12 +181,13 @@ def main(argv):
                                   "model_parameters.txt")
         if not os.path.exists(parameters):
             raise AccuracyError(f"no model parameters at tt ({parameters})")
+        codes_path = os.path.join(runs, "model_code.txt")
         inputs = []
         for code in TRANSITION_CODES:
-            edge = transition(lambda vin: model_code(parameters, vin, runs), code,
+            edge = transition(lambda vin: bench.model_code(parameters, vin, codes_path), code,
                               (code - 2) * LSB, (code + 2) * LSB)
             inputs += [edge - 0.1 * LSB, edge + 0.1 * LSB]
-        expected = {vin: model_code(parameters, vin, runs) for vin in inputs}
+        expected = {vin: bench.model_code(parameters, vin, codes_path) for vin in inputs}
 
         loose_out = os.path.join(runs, "conversion_loose")
         sim(CONFIG, "conversion", loose_out, "tt", "-j", cores,

@@ -169,11 +169,12 @@ def input_voltage():
     return float(text)
 
 
-def code_difference(model_codes, transistor_code):
-    """Model code minus transistor code for one conversion."""
-    if len(model_codes) != 1:
-        raise BenchError(f"model gave {len(model_codes)} codes for one conversion")
-    return model_codes[0] - transistor_code
+def model_code(parameter_path, vin, codes_path):
+    """The model's code for one conversion of a steady vin."""
+    codes = run_model(parameter_path, codes_path, "+samples=1", "+amplitude=0", f"+middle={vin!r}")
+    if len(codes) != 1:
+        raise BenchError(f"model gave {len(codes)} codes for one conversion at {vin} V")
+    return codes[0]
 
 
 def conversion(directory, header, netlist):
@@ -191,12 +192,10 @@ def conversion(directory, header, netlist):
 
     # model at this corner's fit, same input
     parameter_path = parameters(directory, header, netlist, statics=False)
-    codes = run_model(parameter_path, os.path.join(directory, "codes.txt"),
-                      "+samples=1", "+amplitude=0", f"+middle={vin!r}")
-    difference = code_difference(codes, result["code"])
-    print(f"model_code = {codes[0]}")
+    model = model_code(parameter_path, vin, os.path.join(directory, "codes.txt"))
+    print(f"model_code = {model}")
     print(f"transistor_code = {result['code']}")
-    print(f"code_difference_lsb = {difference}")
+    print(f"code_difference_lsb = {model - result['code']}")
 
 
 def main(argv):

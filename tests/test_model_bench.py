@@ -72,13 +72,26 @@ def test_failed_simulation_fails(tmp_path):
         bench.simulate("broken", str(deck), str(tmp_path), str(header), str(netlist))
 
 
-def test_code_difference_is_model_minus_transistor():
-    assert bench.code_difference([130], 128) == 2
-    assert bench.code_difference([128], 130) == -2
-    with pytest.raises(bench.BenchError):
-        bench.code_difference([], 128)
-    with pytest.raises(bench.BenchError):
-        bench.code_difference([128, 129], 128)
+def test_model_code_takes_exactly_one_conversion(tmp_path, monkeypatch):
+    for codes in ([], [128, 129]):
+        monkeypatch.setattr(bench, "run_model", lambda *arguments, codes=codes: codes)
+        with pytest.raises(bench.BenchError):
+            bench.model_code("p.txt", 0.5, str(tmp_path / "codes.txt"))
+    monkeypatch.setattr(bench, "run_model", lambda *arguments: [130])
+    assert bench.model_code("p.txt", 0.5, str(tmp_path / "codes.txt")) == 130
+
+
+def test_code_difference_is_model_minus_transistor(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VIN", "0.5")
+    monkeypatch.setattr(bench, "simulate", lambda *arguments, **keywords: "dvdd_v = 1.8\nvin_v = 0.5\n")
+    monkeypatch.setattr(bench.post, "conversion", lambda figures, folder: {"code": 128})
+    monkeypatch.setattr(bench, "parameters", lambda *arguments, **keywords: "p.txt")
+    for model, difference in ((130, 2), (126, -2)):
+        monkeypatch.setattr(bench, "run_model", lambda *arguments, model=model: [model])
+        bench.conversion(str(tmp_path), "header.spice", "cells.spice")
+        figures = bench.read_figures(capsys.readouterr().out)
+        assert figures["code_difference_lsb"] == difference
+        assert figures["transistor_code"] == 128
 
 
 def test_conversion_input_must_be_given(monkeypatch):
